@@ -10,8 +10,11 @@ also run by hand with the same variables set (see the Makefile).
 """
 
 import os
+import re
+import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -51,6 +54,68 @@ R_SUPPLY = 1.0
 R_REFERENCE = 10.0
 R_INPUT = 100.0
 R_CLOCK = 50.0
+R_BREAK = 1e3
+
+# ---------------------------------------------------------------------------
+# Time step control
+# ---------------------------------------------------------------------------
+# The XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit.
+# With it taken back to 7 the StrongARM regeneration fell inside one step and
+# resolved against its input, so a bench source whose corners are all 0 V
+# puts breakpoints through each strobe instead. Every breakpoint restarts the
+# step, so they cover only the strobe and the regeneration after it. Every
+# decision is still checked against INT2 after the run.
+#
+# reltol stays at 1e-3. At 2e-3 ngspice rejected a step during the supply
+# ramp at ff_cold after the co-simulated generator had moved on, and the
+# Icarus shim reported a time reversal, which voids the run.
+#
+# Strobe windows are times after the CLK rising edge. Each starts 0.5 ns
+# before STB falls in the converter (5.1 ns at ff_cold, 6.8 ns at tt, 7.9 ns
+# at ss_cold, 9.1 ns at ss_hot) and ends 0.5 ns after the comparator bench's
+# decision time for 10 uV. A corner not listed gets their union.
+STROBE_WINDOWS = {
+    "tt":      (6.2e-9, 8.2e-9),
+    "ss_cold": (7.3e-9, 10.5e-9),
+    "ss_hot":  (8.6e-9, 10.8e-9),
+    "ff_cold": (4.5e-9, 6.3e-9),
+}
+
+
+@dataclass(frozen=True)
+class Solver:
+    xtrtol: float = 7
+    reltol: float = 1e-3
+    spacing: float = 200e-12
+    method: str = "trap"
+    max_step: float = 10e-9
+
+
+SOLVER = Solver()
+
+
+def strobe_window(corner):
+    if corner in STROBE_WINDOWS:
+        return STROBE_WINDOWS[corner]
+    starts, stops = zip(*STROBE_WINDOWS.values())
+    return min(starts), max(stops)
+
+
+def breakpoints(clocks, window, spacing):
+    start, stop = window
+    steps = int(round((stop - start) / spacing))
+    offsets = start + spacing * np.arange(steps + 1)
+    edges = TSTART + TCLK * np.arange(clocks)
+    return (edges[:, None] + offsets[None, :]).ravel()
+
+
+def breakpoint_source(times):
+    corners = [f"{1e9 * time:.4f}n 0" for time in times]
+    lines = ["Vbreak breaks 0 PWL(0 0"]
+    for index in range(0, len(corners), 8):
+        lines.append("+ " + " ".join(corners[index:index + 8]))
+    lines[-1] += ")"
+    return lines + [f"Rbreak breaks 0 {R_BREAK:g}"]
 
 
 class BenchError(RuntimeError):
@@ -64,7 +129,10 @@ def setting(name, default=None):
     return value
 
 
-def input_sources(vin, vsine, fin):
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+def input_sources(vin, vsine=None, fin=0.0):
     if vsine is None:
         return [f"Vinp vinp_src 0 {INPUT_CM + vin / 2:.6f}",
                 f"Vinn vinn_src 0 {INPUT_CM - vin / 2:.6f}"]
@@ -72,9 +140,11 @@ def input_sources(vin, vsine, fin):
             f"Vinn vinn_src 0 SIN({INPUT_CM} {-vsine / 2:.6f} {fin:.6g} {CYCLE0:.6g} 0 0)"]
 
 
-def write_deck(folder, header, netlist, vvp, vdd, osr, clocks, vin, vsine, fin):
+def write_deck(folder, header, netlist, vvp, vdd, osr, clocks, inputs, window, solver=SOLVER):
+    """inputs are the source lines that drive vinp_src and vinn_src."""
     stop = TSTART + clocks * TCLK
     osr_level = vdd if osr == 15 else 0.0
+    settled = CYCLE0 + SETTLE_CYCLES * TCLK
     lines = [
         "mekquadsigma whole converter",
         f".include {header}",
@@ -92,7 +162,7 @@ def write_deck(folder, header, netlist, vvp, vdd, osr, clocks, vin, vsine, fin):
         f"Ibias vdd ibias PWL(0 0 {TRAMP:.6g} 10u)",
         "",
         "* input",
-        *input_sources(vin, vsine, fin),
+        *inputs,
         f"Rinp vinp_src vinp {R_INPUT}",
         f"Rinn vinn_src vinn {R_INPUT}",
         "",
@@ -103,6 +173,9 @@ def write_deck(folder, header, netlist, vvp, vdd, osr, clocks, vin, vsine, fin):
         "Rrst rst_src rst_n 1k",
         "Crst rst_n 0 20f",
         f"Vosr osr_sel 0 {osr_level}",
+        "",
+        "* strobe breakpoints",
+        *breakpoint_source(breakpoints(clocks, window, solver.spacing)),
         "",
         "* co-simulated Hadamard generator",
         "Ain [lclk rst_n osr_sel] [dclk drst dosr] sense",
@@ -115,19 +188,16 @@ def write_deck(folder, header, netlist, vvp, vdd, osr, clocks, vin, vsine, fin):
         "* converter",
         "xadc vdd 0 vinp vinn vrefp vrefn ibias clk lclk hd0 hd1 hd2 hd3 chd bit0 bit1 bit2 bit3 mekquadsigma",
         "",
-        f".meas tran idd avg i(Vdd) from={CYCLE0 + SETTLE_CYCLES * TCLK:.6g} to={stop:.6g}",
-        f".meas tran irefp avg i(Vrefp) from={CYCLE0 + SETTLE_CYCLES * TCLK:.6g} to={stop:.6g}",
-        f".meas tran irefn avg i(Vrefn) from={CYCLE0 + SETTLE_CYCLES * TCLK:.6g} to={stop:.6g}",
-        "* The XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole",
-        "* circuit. 2 is taken back, which saves a fifth of the run. At 7 the",
-        "* StrongARM regeneration fell inside one step and resolved against its",
-        "* input, so every decision is checked against INT2 after the run.",
-        ".options klu",
+        f".meas tran idd avg i(Vdd) from={settled:.6g} to={stop:.6g}",
+        f".meas tran irefp avg i(Vrefp) from={settled:.6g} to={stop:.6g}",
+        f".meas tran irefn avg i(Vrefn) from={settled:.6g} to={stop:.6g}",
+        f".options klu reltol={solver.reltol:g} method={solver.method}",
         ".control",
-        "set xtrtol=2",
+        "set num_threads=1",
+        f"set xtrtol={solver.xtrtol:g}",
         f"save {' '.join(SAVED)} i(Vdd) i(Vrefp) i(Vrefn)",
-        f"tran 10n {stop:.6g}",
-        "rusage totiter traniter tranpoints",
+        f"tran 10n {stop:.6g} 0 {solver.max_step:.6g}",
+        "rusage totiter traniter tranpoints rejected",
         "set wr_singlescale",
         f"wrdata waves.txt {' '.join(SAVED)}",
         ".endc",
@@ -138,6 +208,9 @@ def write_deck(folder, header, netlist, vvp, vdd, osr, clocks, vin, vsine, fin):
     return deck
 
 
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
 def compile_generator(folder):
     """Icarus output in the run folder, so every run uses the RTL of its own tree."""
     vvp = folder / "hadamard_gen.vvp"
@@ -149,16 +222,20 @@ def compile_generator(folder):
 
 
 def run_ngspice(folder, deck):
-    log = folder / "converter.log"
+    """Returns the log text and the CPU seconds of the run."""
+    log = folder / deck.with_suffix(".log").name
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
            or "Timestep too small" in line]
     if done.returncode or bad:
         raise BenchError(f"ngspice failed (exit {done.returncode}): {bad[:2]}; see {log}")
-    return text
+    return text, cpu
 
 
 def measured(text, name):
@@ -169,12 +246,21 @@ def measured(text, name):
     raise BenchError(f"the measure {name} is missing from the ngspice log")
 
 
-def sample_cycles(folder, vdd, clocks):
-    """Per cycle: the four bits, the four Hadamard drives, and the comparator check.
+def timepoints(text):
+    found = re.findall(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"expected one count of transient timepoints in the ngspice log, found {len(found)}")
+    return int(found[0])
+
+
+# ---------------------------------------------------------------------------
+# Cycles and decisions
+# ---------------------------------------------------------------------------
+def read_cycles(folder, vdd, clocks):
+    """Per cycle: the four bits, the four Hadamard drives and the held INT2 inputs.
 
     A bit is strobed at the start of its cycle from INT2, which holds from the
-    end of phase 2 before it. A decision against an INT2 input above the
-    floor is a failed simulation, not a converter error, so it stops the run.
+    end of phase 2 before it.
     """
     path = folder / "waves.txt"
     if not path.is_file():
@@ -192,21 +278,65 @@ def sample_cycles(folder, vdd, clocks):
         if unsettled.any():
             channel, cycle = np.argwhere(unsettled)[0]
             raise BenchError(f"{name} of channel {channel} is at {levels[channel, cycle]:.3f} V in cycle {cycle}")
-    bits = bits > vdd / 2
-
     held = np.array([np.interp(starts, time, data[:, 9 + 2 * channel]) - np.interp(starts, time, data[:, 10 + 2 * channel])
                      for channel in range(4)])
-    wrong = (np.abs(held) > DECISION_FLOOR) & ((held > 0) != bits)
+    return bits > vdd / 2, drives > vdd / 2, held
+
+
+def wrong_decisions(bits, held):
+    """Decisions against an INT2 input above the floor, as a (channel, cycle) mask."""
+    return (np.abs(held) > DECISION_FLOOR) & ((held > 0) != bits)
+
+
+def sample_cycles(folder, vdd, clocks):
+    """Bits and drives as (cycle, channel), with every decision checked against INT2.
+
+    A decision against an INT2 input above the floor is a failed simulation,
+    not a converter error, so it stops the run.
+    """
+    bits, drives, held = read_cycles(folder, vdd, clocks)
+    wrong = wrong_decisions(bits, held)
     if wrong.any():
         channel, cycle = np.argwhere(wrong)[0]
         raise BenchError(f"{int(wrong.sum())} decisions disagree with INT2, first in channel {channel}, "
                          f"cycle {cycle}, at {1e3 * held[channel, cycle]:+.1f} mV")
-    return bits.astype(int).T, (drives > vdd / 2).astype(int).T
+    return bits.astype(int).T, drives.astype(int).T
+
+
+def record_bits(folder, osr, bits, drives):
+    """Writes and reads back the bitstream, whose drives must follow the rows."""
+    record = folder / "bits.txt"
+    write_bitstream(record, osr, bits.T, drives.T)
+    stream = read_bitstream(record)
+    if wrong := stream.row_errors():
+        raise BenchError(f"{wrong} Hadamard drive values differ from the rows; see {record}")
+    return stream
+
+
+@dataclass
+class Run:
+    text: str
+    cpu_seconds: float
+    clocks: int
+
+    @property
+    def timepoints_per_clock(self):
+        return timepoints(self.text) / self.clocks
+
+
+def simulate(folder, vdd, osr, clocks, inputs, solver=SOLVER):
+    """One converter transient at the corner that signoff set."""
+    header, netlist = setting("HEADER"), setting("NETLIST")
+    window = strobe_window(os.environ.get("SIGNOFF_CORNER", ""))
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = compile_generator(folder)
+    deck = write_deck(folder, header, netlist, vvp, vdd, osr, clocks, inputs, window, solver)
+    text, cpu = run_ngspice(folder, deck)
+    return Run(text, cpu, clocks)
 
 
 def main():
     folder = Path(setting("DIR", "."))
-    header, netlist = setting("HEADER"), setting("NETLIST")
     vdd = float(setting("VDD"))
     osr = int(float(setting("OSR")))
     vsine = os.environ.get("SIGNOFF_VSINE")
@@ -215,22 +345,14 @@ def main():
     vin = 0.0 if vsine is not None else float(setting("VIN"))
     clocks = SINE_CLOCKS if vsine is not None else DC_CLOCKS
 
-    folder.mkdir(parents=True, exist_ok=True)
-    vvp = compile_generator(folder)
-    deck = write_deck(folder, header, netlist, vvp, vdd, osr, clocks, vin, vsine, fin)
-    text = run_ngspice(folder, deck)
-
+    run = simulate(folder, vdd, osr, clocks, input_sources(vin, vsine, fin))
     bits, drives = sample_cycles(folder, vdd, clocks)
-    record = folder / "bits.txt"
-    write_bitstream(record, osr, bits.T, drives.T)
-    stream = read_bitstream(record)
-    if wrong := stream.row_errors():
-        raise BenchError(f"{wrong} Hadamard drive values differ from the rows; see {record}")
+    stream = record_bits(folder, osr, bits, drives)
     mode = mode_for(osr == 15)
     result = reconstruct(stream.bits, mode)
 
-    supply = -measured(text, "idd") * vdd
-    references = -(measured(text, "irefp") * 1.40 + measured(text, "irefn") * 0.40)
+    supply = -measured(run.text, "idd") * vdd
+    references = -(measured(run.text, "irefp") * 1.40 + measured(run.text, "irefn") * 0.40)
     if vsine is None:
         dc = dc_error(result, vin)
         print(f"dc_error_pct_fs = {abs(dc.total_pct_fs):.6g}")
@@ -252,6 +374,9 @@ def main():
     print(f"power_mw = {(supply + references) * 1e3:.6g}")
     print(f"supply_power_mw = {supply * 1e3:.6g}")
     print(f"reference_power_mw = {references * 1e3:.6g}")
+    print(f"decisions_checked = {stream.bits.size}")
+    print(f"timepoints_per_clock = {run.timepoints_per_clock:.1f}")
+    print(f"ngspice_cpu_s = {run.cpu_seconds:.1f}")
 
 
 if __name__ == "__main__":
