@@ -1,120 +1,196 @@
-hadamard: co-simulated Hadamard generator driving the channel gate inverters
+hadamard: co-simulated Hadamard generator on the whole converter, rows at the channel gates
 * ---------------------------------------------------------------------------
-* hadamard_cosim.sp    Hadamard generator under d_cosim, row check
+* hadamard_cosim.sp    Hadamard rows and chopper phase at the channel gates
 * ---------------------------------------------------------------------------
+.include $ROOT/circuit/channel.sp
+.include $ROOT/circuit/mekquadsigma.sp
+
 .param vdd=1.8
-.param tclk=200n
-.param tstart=100n
 
 * ---------------------------------------------------------------------------
-* Supplies and bench sources
+* Supplies, reference and bias current
 * ---------------------------------------------------------------------------
-Vdd     vdd      0  {vdd}
+Vdd     vdd_src    0  PWL(0 0 500n {vdd})
+Rdd     vdd_src    vdd       1
+Vrefp   vrefp_src  0  PWL(0 0 500n 1.40)
+Rrefp   vrefp_src  vrefp     10
+Vrefn   vrefn_src  0  PWL(0 0 500n 0.40)
+Rrefn   vrefn_src  vrefn     10
+Ibias   vdd        ibias     PWL(0 0 500n 10u)
 
-* Clock rising edges fall at tstart + k*tclk. The reset is released in the low
-* half of the clock so cycle 0 is the cycle that starts at 500 ns. OSR_SEL
-* rises in the low half of cycle 62, so cycle 63 is the last OSR 5 cycle and
-* cycle 64 is cycle 0 at OSR 15.
-Vclk    clk_src  0  PULSE(0 {vdd} {tstart} 2n 2n {tclk/2-2n} {tclk})
-Vrst    rst_src  0  PWL(0 0 450n 0 452n {vdd})
-Vosr    osr_src  0  PWL(0 0 13040n 0 13042n {vdd})
-Rclk    clk_src  clk      50
-Rrst    rst_src  rst_n    1k
-Rosr    osr_src  osr_sel  1k
-Cclk    clk      0        50f
-Crst    rst_n    0        20f
-Cosr    osr_sel  0        20f
+* input at mid-scale
+Vinp    vinp_src   0  0.45
+Vinn    vinn_src   0  0.45
+Rinp    vinp_src   vinp      100
+Rinn    vinn_src   vinn      100
 
 * ---------------------------------------------------------------------------
-* Co-simulated generator
+* Clock, reset and mode
 * ---------------------------------------------------------------------------
-Ain     [clk rst_n osr_sel]  [dclk drst dosr]  sense
+* CLK rises at 600 ns + k*200 ns. The reset is released in phase 2 of the
+* clock before 1.0 us, so cycle 0 starts there. OSR_SEL rises in the low
+* half of cycle 18, so cycles 0 to 19 are one Hadamard period at OSR 5 and
+* cycles 20 to 79 one period at OSR 15.
+Vclk    clk_src    0  PULSE(0 {vdd} 600n 1n 1n 99n 200n)
+Rclk    clk_src    clk       50
+Vrst    rst_src    0  PWL(0 0 951n 0 953n {vdd})
+Rrst    rst_src    rst_n     1k
+Crst    rst_n      0         20f
+Vosr    osr_src    0  PWL(0 0 4740n 0 4742n {vdd})
+Rosr    osr_src    osr_sel   1k
+Cosr    osr_sel    0         20f
+
+* ---------------------------------------------------------------------------
+* Co-simulated generator, clocked by LCLK as in the converter
+* ---------------------------------------------------------------------------
+Ain     [lclk rst_n osr_sel]  [dclk drst dosr]  sense
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 Agen    [dclk drst dosr]  [dh3 dh2 dh1 dh0 dchop]  generator
 .model generator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hadamard_gen.vvp"]
 
-Aout    [dh3 dh2 dh1 dh0 dchop]  [h3 h2 h1 h0 chop]  drive
+Aout    [dh3 dh2 dh1 dh0 dchop]  [hd3 hd2 hd1 hd0 chd]  drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * ---------------------------------------------------------------------------
-* Channel gate drivers
+* Converter
 * ---------------------------------------------------------------------------
-.subckt gate_driver in out vdd vss
-Xn  out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xp  out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cg  out vss 30f
-.ends gate_driver
-
-Xd0  h0  hb0  vdd 0  gate_driver
-Xd1  h1  hb1  vdd 0  gate_driver
-Xd2  h2  hb2  vdd 0  gate_driver
-Xd3  h3  hb3  vdd 0  gate_driver
-
-.tran 1n 37.4u
+xadc vdd 0 vinp vinn vrefp vrefn ibias clk lclk hd0 hd1 hd2 hd3 chd bit0 bit1 bit2 bit3 mekquadsigma
 
 * ---------------------------------------------------------------------------
 * Row check
 * ---------------------------------------------------------------------------
-* Each channel's inverter output is read twice in phase 1 of every cycle, at
-* 40 ns and 95 ns after the rising edge, so an element that moves inside
-* phase 1 counts as wrong.
+* The comparator decisions do not matter here, but reltol stays at the
+* converter's 1e-3. At 5e-3 ngspice rejected steps after the co-simulated
+* generator had moved on and the Icarus shim voided the run with a time
+* reversal error, and at 2e-3 the ff_cold run took 14% more CPU.
+*
+* The gate levels are read where phase 1 starts (P1 rising) and where the
+* sample is taken (P1D falling) in every cycle, and an element counts as
+* right only when H and HB both sit within a tenth of their rails. The
+* chopper phase is read mid phase 1 and at the sample.
+.options klu reltol=1e-3
 .control
-save v(hb0) v(hb1) v(hb2) v(hb3) v(clk) v(chop)
-run
-linearize v(hb0) v(hb1) v(hb2) v(hb3) v(chop)
-let tstep = 1n
-let half = 0.9
+set num_threads=1
+set xtrtol=7
+save v(vdd) v(xadc.p1) v(xadc.p1d)
++ v(xadc.xch0.h) v(xadc.xch1.h) v(xadc.xch2.h) v(xadc.xch3.h)
++ v(xadc.xch0.hb) v(xadc.xch1.hb) v(xadc.xch2.hb) v(xadc.xch3.hb)
++ v(xadc.xch0.chop) v(xadc.xch1.chop) v(xadc.xch2.chop) v(xadc.xch3.chop)
+tran 100p 16.95u 0 10n
+rusage tranpoints trantime
+linearize
+let tstep = 100p
+let supply = v(vdd)[floor(1u / tstep)]
+let half = supply / 2
+let low = 0.1 * supply
+let high = 0.9 * supply
+
 let errors = 0
 let chop_errors = 0
 let checks = 0
+let missing = 0
 let cycle = 0
-while cycle < 184
-  if cycle < 64
+while cycle lt 80
+  if cycle lt 20
     let osr = 5
     let sample = cycle
   else
     let osr = 15
-    let sample = cycle - 64
+    let sample = cycle - 20
   end
   let column = floor(sample / osr) - 4 * floor(sample / (4 * osr))
-  let offset = 40
-  repeat 2
-    let index = floor((500n + cycle * 200n + offset * 1n) / tstep + 0.5)
+  let phase = sample - 2 * floor(sample / 2)
+  let edge = 1u + cycle * 200n
+
+  * phase 1 start and sample instant
+  let first = floor((edge + 2n) / tstep)
+  let last = floor((edge + 30n) / tstep)
+  let index = first
+  let level = v(xadc.p1)[index]
+  while level lt half
+    let index = index + 1
+    if index gt last
+      break
+    end
+    let level = v(xadc.p1)[index]
+  end
+  let start = index
+  let first = floor((edge + 150n) / tstep)
+  let last = floor((edge + 90n) / tstep)
+  let index = first
+  let level = v(xadc.p1d)[index]
+  while level lt half
+    let index = index - 1
+    if index lt last
+      break
+    end
+    let level = v(xadc.p1d)[index]
+  end
+  let stop = index
+  if start gt floor((edge + 30n) / tstep)
+    let missing = missing + 1
+  end
+  if stop lt floor((edge + 90n) / tstep)
+    let missing = missing + 1
+  end
+
+  * elements at both instants, chopper phase mid phase 1 and at the sample
+  let read = 0
+  while read lt 2
+    let index = start
+    let chop_index = floor((start + stop) / 2)
+    if read = 1
+      let index = stop
+      let chop_index = stop
+    end
     let row = 0
-    while row < 4
+    while row lt 4
       let both = floor(row / 2) * floor(column / 2) + (row - 2 * floor(row / 2)) * (column - 2 * floor(column / 2))
       let expected = 1 - (both - 2 * floor(both / 2))
       if row = 0
-        let value = v(hb0)[index]
+        let gate = v(xadc.xch0.h)[index]
+        let gate_b = v(xadc.xch0.hb)[index]
+        let chop = v(xadc.xch0.chop)[chop_index]
       end
       if row = 1
-        let value = v(hb1)[index]
+        let gate = v(xadc.xch1.h)[index]
+        let gate_b = v(xadc.xch1.hb)[index]
+        let chop = v(xadc.xch1.chop)[chop_index]
       end
       if row = 2
-        let value = v(hb2)[index]
+        let gate = v(xadc.xch2.h)[index]
+        let gate_b = v(xadc.xch2.hb)[index]
+        let chop = v(xadc.xch2.chop)[chop_index]
       end
       if row = 3
-        let value = v(hb3)[index]
+        let gate = v(xadc.xch3.h)[index]
+        let gate_b = v(xadc.xch3.hb)[index]
+        let chop = v(xadc.xch3.chop)[chop_index]
       end
-      let level = value lt half
-      if level ne expected
+      let plus = (gate gt high) * (gate_b lt low)
+      let minus = (gate lt low) * (gate_b gt high)
+      let right = expected * plus + (1 - expected) * minus
+      if right lt 1
         let errors = errors + 1
+      end
+      let chop_right = phase * (chop gt high) + (1 - phase) * (chop lt low)
+      if chop_right lt 1
+        let chop_errors = chop_errors + 1
       end
       let checks = checks + 1
       let row = row + 1
     end
-    let phase = sample - 2 * floor(sample / 2)
-    let chop_level = v(chop)[index] gt half
-    if chop_level ne phase
-      let chop_errors = chop_errors + 1
-    end
-    let offset = 95
+    let read = read + 1
   end
   let cycle = cycle + 1
 end
+
+* a phase 1 edge that was not found voids every element of its cycle
+let errors = errors + 8 * missing
 echo "h_checks = $&checks"
 echo "h_errors = $&errors"
 echo "chop_errors = $&chop_errors"
+echo "phase1_edges_missing = $&missing"
 .endc
 .end
