@@ -10,6 +10,10 @@
 * cut at its CMFB input. 1 Gohm resistors and a 1 GH choke hold the DC
 * operating points without closing the loops at AC.
 
+* The drawn front_end is extracted flat, so fe_ota1 for the common-mode loop
+* comes from the schematic file. signoff drops that file's front_end copy.
+.include $ROOT/circuit/front_end.sp
+
 Vfe_vcm    fe_vcm    0  0.50
 Vfe_vin    fe_vin    0  0.45
 Vfe_refp   fe_refp   0  1.40

@@ -186,17 +186,4 @@ XCIN20  SUMN  OUTN  sky130_fd_pr__cap_mim_m3_1  w=15.66 l=15.66
 XCIN21  SUMN  OUTN  sky130_fd_pr__cap_mim_m3_1  w=15.66 l=15.66
 XCIN22  SUMN  OUTN  sky130_fd_pr__cap_mim_m3_1  w=15.66 l=15.66
 
-* wire estimates
-CWSUMP  SUMP  VSS  5f
-CWSUMN  SUMN  VSS  5f
-CWBP    BP    VSS  5f
-CWBN    BN    VSS  5f
-CWOUTP  OUTP  VSS  10f
-CWOUTN  OUTN  VSS  10f
-CWOA    OA    VSS  5f
-CWOB    OB    VSS  5f
-CWHP    HP    VSS  3f
-CWHN    HN    VSS  3f
-CWCMC   CMC   VSS  5f
-
 .ends front_end
