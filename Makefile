@@ -7,7 +7,7 @@ SIGNOFF := signoff/mekquadsigma.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl test converter signoff check clean
+.PHONY: all deps rtl test converter overload signoff check clean
 
 all: rtl
 
@@ -31,15 +31,33 @@ $(BUILD)/rtl/hadamard_gen.vvp: rtl/hadamard_gen.sv
 	iverilog -g2012 -o $@ $<
 
 # ---------------------------------------------------------------------------
+# Layout of the first integrator
+# ---------------------------------------------------------------------------
+.PHONY: layout layout-png
+PYTHON_EXE ?= python3
+
+layout: deps
+	mkdir -p $(BUILD)/layout
+	$(PYTHON) layout/front_end.py $(BUILD)/layout/front_end.gds
+
+# The picture needs the klayout module, which only PYTHON_EXE carries.
+layout-png: layout
+	$(PYTHON_EXE) layout/front_end_png.py $(BUILD)/layout/front_end.gds doc/front_end_layout.png
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-converter: deps rtl
+converter: deps rtl layout
 	signoff sim $(SIGNOFF) converter --corner tt
+
+# outside CI: a +3 dBFS burst on transistors at tt, about 25 CPU minutes
+overload: deps rtl
+	$(PYTHON) bench/overload.py
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
@@ -48,3 +66,25 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ---------------------------------------------------------------------------
+# Each crossing gets its own run folder and table. A bench that cannot run
+# fails the target once every crossing has been tried.
+CROSSINGS         := x_ss_cold x_ff_hot_low x_ff_passives_high x_ss_passives_low
+CROSSING_BENCHES  := settling comparator clocks startup switches otagain1 otagain2
+CROSSINGS_OUT     ?= $(BUILD)/signoff/crossings
+CROSSINGS_CORES   ?= 3
+
+.PHONY: crossings
+
+crossings: deps
+	@mkdir -p $(CROSSINGS_OUT)
+	@rm -f $(CROSSINGS_OUT)/table.md
+	@status=0; for corner in $(CROSSINGS); do \
+	  echo "== crossing $$corner"; \
+	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	    --out $(CROSSINGS_OUT)/$$corner -j $(CROSSINGS_CORES) || status=1; \
+	  { echo "## $$corner"; echo; cat $(CROSSINGS_OUT)/$$corner/spec/table.md || status=1; echo; } >> $(CROSSINGS_OUT)/table.md; \
+	done; cat $(CROSSINGS_OUT)/table.md; exit $$status
