@@ -82,7 +82,14 @@ wave that steps by twice the input, so the loop is stable only up to about
 -4.5 dBFS, the figure of the plan's review. Above that the integrators clip
 at their rails. The model test of a +3 dBFS burst (pytest, ideal blocks)
 requires normal outputs again 20 output samples after the burst at both
-OSR settings. The transistor overload run is not built yet.
+OSR settings. The transistor run (``make overload``, tt, OSR 5, schematic,
+a 100 kHz sine at -6 dBFS with a +3 dBFS burst of 20 outputs) comes back
+within 1% FS of the ideal loop's response 28 outputs after the burst, read
+on the mean over one Hadamard period. Of these, 17 are the reconstruction
+filter's span, and INT2 is back inside its range after 13 outputs. INT2
+peaked at 1.073 V differential during the burst, and all 1300 decisions
+followed INT2. The 20-output recovery counted from the end of the burst is
+therefore not met, and stands in the open items.
 
 OTA1 (about 190 uA) and OTA2 (about 120 uA with its bias) are folded cascodes
 with PMOS input pairs and gain-boosted NMOS cascodes, with switched-capacitor
@@ -211,7 +218,41 @@ Hadamard rows, wrong elements          0         0        0        0        0
 Settling and THD are rows on the extracted layout, so they stay open until
 the front end is drawn, although the schematic meets them.
 
-8. Open items
+8. Layout
+=========
+
+One channel's front end (Hadamard gates, sampling and reference switches,
+Cs1, Ci1, OTA1 with its boosters and CMFB) is drawn by
+``layout/front_end.py`` in gdstk. Cs1 (4 units a side) and Ci1 (44 units a
+side) are arrays of 15.66 um cap_mim_m3_1 units in P N N P columns, so each
+array is common-centroid, inside a ring of dummies whose plates are tied to
+VSS. The OTA1 input pair is drawn ABBA ABBA, and the folding sinks and
+cascodes are interdigitated. The transistor rows sit in ten rows with their
+own buses, and a channel of met3 trunks joins them to the arrays. Every port
+is labelled on met3.
+
+.. image:: front_end_layout.png
+   :width: 90%
+
+The figures below come from ``signoff run signoff/front_end.toml``, which
+checks the layout and simulates the capacitance-only extraction.
+
+================================  ==============================================
+Check                             Result
+================================  ==============================================
+Size                              379 um x 283 um (107,325 um2)
+DRC, KLayout deck and Magic       0 errors
+LVS, netgen                       circuits match uniquely
+Extracted wiring capacitance      3873 fF
+Extracted devices                 152 transistors (one a finger), 104 MIM units
+================================  ==============================================
+
+Magic adds 23 fF to 26 fF between the plates of each MIM unit beside the
+device itself, which raises Ci1 by 5.3% and Cs1 by 4.6% in the extracted
+netlist. Every bench that uses front_end in the sign-off configuration
+simulates this extracted netlist, the whole-converter runs included.
+
+9. Open items
 =============
 
 The rows and parts below are not met or not built yet. Each stands in

@@ -65,8 +65,10 @@ covers it. A row whose test is not built yet says so.
      - serious
      - The converter bench prints each channel's own demodulated mean error
        against the exact response of that channel's path.
-     - Row ``channel_error`` at every corner, and the planted fault
-       ``frozen_hadamard``, which must fail it.
+     - Row ``channel_error`` at every corner. The planted fault
+       ``frozen_hadamard`` fails the row ``hadamard_rows`` of the Hadamard
+       bench (R13), and a pytest case shows on model bitstreams that the
+       per-channel figure catches a frozen row that the mean misses.
    * - R6
      - The CI time did not close (about 47 minutes on eight cores).
      - serious
@@ -82,8 +84,10 @@ covers it. A row whose test is not built yet says so.
      - serious
      - The datasheet states the stable range, the integrators clip at their
        rails, and the converter must recover within 20 output samples.
-     - A model test with a +3 dBFS burst. The transistor overload run is a
-       make target that is not built yet.
+     - A model test with a +3 dBFS burst, and the transistor run
+       ``make overload`` (tt, OSR 5, outside CI). The transistor run comes
+       back within 1% FS 28 outputs after the burst, of which 17 are the
+       reconstruction filter's span, so the case stays open.
    * - R8
      - Offset words in CIC units mis-scale by 27 times after an OSR change.
      - minor
@@ -136,3 +140,44 @@ covers it. A row whose test is not built yet says so.
      - Pytest cases with positive and negative overload bitstreams whose
        saturated codes are written independently of the model. The logic
        bench comes with the reconstruction RTL, not built yet.
+   * - R12
+     - A converter clock costs 545 timepoints at trtol 2, so CI took 65.5
+       minutes. At trtol 7 alone 15 to 18 of 116 decisions went against
+       INT2 inputs of up to 0.25 V.
+     - serious
+     - trtol 7 with breakpoints every 200 ps only in a window around the
+       strobe and the regeneration after it, set per corner from the strobe
+       time and the comparator decision time. Every decision is still
+       checked against INT2, and the frozen-driver fault no longer reruns a
+       converter point.
+     - The converter bench prints ``timepoints_per_clock`` (297 at tt, 295
+       to 333 at the other corners, schematic) and ``decisions_checked``.
+       The CI time is recorded in the README.
+   * - R13
+     - The Hadamard bench clocked the generator from CLK through a gate
+       driver of its own, so it missed both an element that moves inside
+       the sampling window and a frozen channel driver.
+     - serious
+     - The bench runs the real top level (bias tree, clock generator, four
+       channels, LCLK) for one Hadamard period at OSR 5 and one at OSR 15,
+       and reads H and HB at each channel's gates where phase 1 starts and
+       where the sample is taken.
+     - Row ``hadamard_rows`` at every corner. The planted fault
+       ``frozen_hadamard`` fails it (80 wrong elements at every corner), and
+       a pytest case covers the per-channel DC figure on model bitstreams.
+   * - R14
+     - The ideal figures came from one record at one tone phase. Over six
+       phases the four-channel OSR 5 figure ranges 38.3 to 40.6 dB.
+     - serious
+     - The ideal and model benches report the worst and mean over a fixed
+       set of seeded phases, and the budget is held against the worst.
+     - Not built yet. The ideal and model benches that report the worst
+       phase come with the model.
+   * - R15
+     - The datasheet gave no flat band, -3 dB band or latency, which a
+       control-loop designer needs.
+     - minor
+     - The datasheet gives each mode's flat band, -3 dB band and latency in
+       clocks and microseconds, from the reference model.
+     - Not built yet. The figures and their pytest case come with the
+       model and the datasheet revision.

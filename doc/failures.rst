@@ -252,3 +252,83 @@ block, in the order they were met.
    one short, so the last recorded cycle was left out. No output used it,
    because the last output clock lies earlier. The count is now rounded, and
    a test reads back synthetic waveforms cycle by cycle.
+
+4.9 Strobe breakpoints and their spacing
+   Measured at tt on 40 clocks (116 decisions), one lever at a time against
+   545 timepoints a clock at trtol 2: trtol 7 with breakpoints every 100 ps
+   from 6.2 to 8.2 ns after each CLK rise gave 334 a clock, every 200 ps
+   297, reltol 2e-3 on top 207, the gear method 528 and a 20 ns maximum
+   step 330, all with every decision right. The bench takes trtol 7 and
+   200 ps, with a window per corner that starts 0.5 ns before STB falls and
+   ends 0.5 ns after the comparator's 10 uV decision time.
+
+4.10 Time reversal in the co-simulated generator
+   With reltol 2e-3 the converter at ff_cold failed after 1659 CPU seconds
+   with a time reversal in the Icarus shim. A step rejected during the
+   supply ramp came after the generator had already advanced. The
+   converter keeps reltol 1e-3. The Hadamard bench, which needs no correct
+   decision, failed the same way at 1e-2 and 5e-3 and runs at 2e-3.
+
+4.11 Overload recovery read on single outputs
+   The overload run first required every single output within 1% FS of the
+   ideal loop's response, which was never met, because single OSR 5
+   outputs carry about that much quantization noise. Recovery is now read
+   on the mean over one Hadamard period (four outputs), with the count on
+   single outputs printed beside it.
+
+5. Mismatch
+===========
+
+5.1 Chopped OTA1 residual offset
+   With six fixed-seed samples at ff_cold the chopped OTA1 reads a residual
+   input offset of -168 to +280 uV (mean +-3 sigma, schematic) against the
+   +-90 uV bound of its row. OTA1's own offset (sigma about 3.7 mV) is
+   removed by the chopper, and the residue comes from the chopper switches'
+   mismatch. In one sample, removing the mismatch of the input chopper alone
+   moved 148 uV to -5 uV. Halving every chopper switch width brought sigma
+   from 75 to 67 uV only, and the chopper drivers had no effect (their
+   mismatch removed, slower edges, or four and sixteen times the strength).
+   The row stays open.
+
+6. Layout of the front end
+==========================
+
+6.1 MIM spacing in Magic's rules
+   The first capacitor arrays had 3 um gaps with 1 um feed lines, so feeds
+   and jogs sat 1.0 um from the neighbouring units' capm. Magic asks
+   1.34 um to unrelated met3 (KLayout's deck asks 0.5 um), which gave 402
+   markers. The gaps are 4 um and the feeds 0.6 um, which leaves 1.7 um.
+
+6.2 Diffusion far from a tap
+   The 20 um transmission-gate fingers and 16 um reference switches had a
+   tap below them only, so Magic's latch-up rules found diffusion more than
+   15 um from a tap. Every diffusion taller than 12 um now has a second tap
+   strip above it.
+
+6.3 Clock coupling onto one Cs1 plate
+   The first extracted netlist read -30.7 dBc THD at tt. The P1 bus ran
+   beside the TN bus along the whole row, which put 9.4 fF of one-sided
+   coupling on TN, and every P1 fall left 11.5 mV across Cs1. The Hadamard
+   demodulation turns that into a harmonic. Clock buses are now grouped
+   behind one supply shield, signal buses run in mirrored P and N order,
+   and twin switches are drawn alike.
+
+6.4 Unequal plate wiring of Cs1 and Ci1
+   After that fix THD read -72.4 and then -67.4 dBc. The P plates of Cs1
+   were fed through two gaps and joined by a long met3 line, the N plates
+   through one gap and a shorter met4 line, which left about 8 fF more
+   capacitance to ground on TP than on TN and split the sampling switch's
+   charge unequally. Both sides of Cs1 and Ci1 now have two feeds and a
+   join of the same length and layer, which gives -88.7 dBc.
+
+6.5 Shields on every bus
+   With a VSS shield beside every bus and trunk, settling on the extracted
+   netlist slowed to 59 to 63 ns at tt, because the shields loaded the
+   OTA's inner nodes. Shields now stand only between signals and clocks,
+   which gives 43 to 55 ns.
+
+6.6 One extracted device a finger
+   Magic extracts each finger as a transistor of its own, so narrow fingers
+   gave 252 devices and an extracted sampling run of about 14 CPU minutes.
+   Fingers of 12.5 to 25 um, each with its second tap, bring it to 152
+   devices.

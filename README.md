@@ -53,18 +53,33 @@ pending list in `signoff/pending` says what is still open.
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (Debian with
-ngspice 45, Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT` and the
-`signoff` command on the path). Both install the Python packages of
-`requirements.txt` first.
+ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, the sky130A PDK under
+`$PDK_ROOT` and the `signoff` command on the path). Both install the Python
+packages of `requirements.txt` first and draw the front end into
+`build/layout/front_end.gds`.
 
 ```
 make converter    # whole converter on transistors at tt, OSR 5, with its figures
 make check        # pytest, then signoff run on each configuration in signoff/
 ```
 
+`make converter` prints every converter figure at tt and then ends in
+`make: *** Error 1`, because `signoff sim` reports the row model_agreement
+as not measured. The converter bench prints no model_gap_pct_fs until the
+model bench is built, so that error is expected for now.
+
 `make check` is what CI runs (`.ci/run`). It prints `signoff/pending`, the list
 of rows, cells and faults that are not met or not built yet, each with its
 reason.
+
+The targets below run outside CI and record their results in `doc/`.
+
+| Target | Run | Result in |
+|---|---|---|
+| `make layout` | draws the front end with `layout/front_end.py` (gdstk) | `build/layout/front_end.gds` |
+| `make layout-png` | picture of the drawn front end | `doc/front_end_layout.png` |
+| `make crossings` | shortest bench of each block at four corner crossings | `doc/crossings.rst` |
+| `make overload` | whole converter at tt, OSR 5, +3 dBFS burst of 20 outputs | datasheet, section 4.1 |
 
 ## Sign-off
 
@@ -80,12 +95,13 @@ The table below lists the folders.
 | Folder | Contents |
 |---|---|
 | circuit/ | hand-written SPICE: leaf cells front_end, back_end, clock_gen, bias_tree, and the levels channel and mekquadsigma |
+| layout/ | gdstk script of the drawn front end and its picture script |
 | rtl/ | hadamard_gen.sv, co-simulated in ngspice through d_cosim |
 | model/ | bit-true reconstruction, ideal loop, bitstream reader, measurements, describing-function theory |
 | bench/ | ngspice decks and the converter command bench |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (the converter, and the drawn front end alone), the locked limits and the pending list |
 | tests/ | pytest, test cases, planted faults |
-| doc/ | datasheet, review record, design failures |
+| doc/ | datasheet, review record, design failures, corner crossings, layout picture |
 
 ## Run time
 
