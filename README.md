@@ -105,23 +105,21 @@ The table below lists the folders.
 
 ## Run time
 
-CI on this machine (8 cores) took 65.5 minutes for that run, of which
-the spec check took 47 minutes and the planted fault, which reruns the
-channel error row at four corners, most of the rest. The table gives the wall
-time of one run of each bench on one ngspice thread, with eight runs sharing
-the machine.
+The converter bench now runs at trtol 7 with breakpoints only around each
+strobe, at 287 to 318 timepoints a clock (545 before). With the extracted
+front end in every bench a DC point costs 1020 to 1690 CPU seconds and the
+300-clock sine 1940 s (partial CI run on a clean clone of commit 2439b4c,
+eight runs sharing the machine). That run had not finished when these
+figures were read, so the CI time is not recorded yet; it is expected near
+75 minutes, over the 45 aimed at, and stands in `signoff/pending` as
+ci_time. The table gives the CPU seconds of one run of each bench.
 
-| Bench | Runs | Seconds per run |
+| Bench | Runs in CI | CPU seconds per run |
 |---|---|---|
-| converter, DC point (160 clocks) | 12 | 885 to 1226 |
-| converter, sine (300 clocks) | 1 | 1609 |
-| startup | 4 | 165 to 269 |
-| sampling | 4 | 129 to 136 |
-| switches | 4 | 48 to 110 |
-| otagain1, otagain2 | 8 | 2 to 93 |
-| comparator, clocks, settling, stability, hadamard, ideal | 21 | 2 to 14 |
-
-A converter clock costs 5.5 to 7.5 s under that load against the 1.9 s of
-the plan, because each clock edge takes about 150 timepoints at the reduced
-truncation tolerance that the co-simulated generator needs. A machine of 2
-cores would need about three times as long.
+| converter, DC point (160 clocks) | 14 | 1020 to 1690 |
+| converter, sine (300 clocks) | 1 | 1940 |
+| hadamard, whole converter (80 clocks) | 4, and 4 under the fault | 235 at tt, 520 at ff_cold, schematic |
+| sampling | 7 | about 294, extracted |
+| ota1_offset, comparator_offset | 6 each | 32, 12 |
+| startup, switches, otagain1, otagain2 | 16 | 3 to 450 |
+| settling, stability, comparator, clocks, ideal | 17 | 2 to 14 |
