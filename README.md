@@ -108,11 +108,12 @@ The table below lists the folders.
 The converter bench now runs at trtol 7 with breakpoints only around each
 strobe, at 287 to 318 timepoints a clock (545 before). With the extracted
 front end in every bench a DC point costs 1020 to 1690 CPU seconds and the
-300-clock sine 1940 s (partial CI run on a clean clone of commit 2439b4c,
-eight runs sharing the machine). That run had not finished when these
-figures were read, so the CI time is not recorded yet; it is expected near
-75 minutes, over the 45 aimed at, and stands in `signoff/pending` as
-ci_time. The table gives the CPU seconds of one run of each bench.
+300-clock sine 1940 s (CI run on a clean clone of commit 2439b4c, eight
+runs sharing the machine). CI took 81.8 minutes on 8 cores, over the 45
+aimed at, and ended in SIGNOFF FAIL on four items that were then added to
+`signoff/pending` (start-up at ss_hot on the extracted front end, the two
+converter mismatch rows, and the fault rerun at ff_cold). The CI time
+stands there as ci_time. The table gives the CPU seconds of one run of each bench.
 
 | Bench | Runs in CI | CPU seconds per run |
 |---|---|---|
