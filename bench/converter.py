@@ -44,6 +44,8 @@ DC_CLOCKS = 160
 SINE_CLOCKS = 300
 INPUT_CM = 0.45
 DECISION_FLOOR = 5e-3      # INT2 inputs below this may decide either way
+RAMP_SPACING = 1e-9        # breakpoints up to the first CLK edge
+OFFSET_BOUND = 50e-3       # comparator offset row, mean +-3 sigma
 
 # bits, Hadamard drives, then INT2 outputs of each channel
 SAVED = ([f"v(bit{channel})" for channel in range(4)] + [f"v(hd{channel})" for channel in range(4)]
@@ -69,6 +71,11 @@ R_BREAK = 1e3
 # reltol stays at 1e-3. At 2e-3 ngspice rejected a step during the supply
 # ramp at ff_cold after the co-simulated generator had moved on, and the
 # Icarus shim reported a time reversal, which voids the run.
+#
+# The Icarus shim advances the generator in whole nanoseconds, the unit of
+# its timescale, and voids the run when ngspice later steps back by more than
+# one unit. A long step rejected in the supply ramp did that at ff_cold, so
+# breakpoints every nanosecond hold every step of the ramp below one unit.
 #
 # Strobe windows are times after the CLK rising edge. Each starts 0.5 ns
 # before STB falls in the converter (5.1 ns at ff_cold, 6.8 ns at tt, 7.9 ns
@@ -106,7 +113,8 @@ def breakpoints(clocks, window, spacing):
     steps = int(round((stop - start) / spacing))
     offsets = start + spacing * np.arange(steps + 1)
     edges = TSTART + TCLK * np.arange(clocks)
-    return (edges[:, None] + offsets[None, :]).ravel()
+    ramp = RAMP_SPACING * np.arange(1, int(round(TSTART / RAMP_SPACING)))
+    return np.concatenate([ramp, (edges[:, None] + offsets[None, :]).ravel()])
 
 
 def breakpoint_source(times):
@@ -283,24 +291,51 @@ def read_cycles(folder, vdd, clocks):
     return bits > vdd / 2, drives > vdd / 2, held
 
 
-def wrong_decisions(bits, held):
+def wrong_decisions(bits, held, thresholds=None):
     """Decisions against an INT2 input above the floor, as a (channel, cycle) mask."""
-    return (np.abs(held) > DECISION_FLOOR) & ((held > 0) != bits)
+    if thresholds is None:
+        thresholds = np.zeros(len(held))
+    level = held - np.asarray(thresholds)[:, None]
+    return (np.abs(level) > DECISION_FLOOR) & ((level > 0) != bits)
 
 
-def sample_cycles(folder, vdd, clocks):
+def fitted_thresholds(bits, held):
+    """Per channel, the INT2 level that leaves the fewest wrong decisions.
+
+    Candidates are zero and the midpoints between neighbouring held values,
+    and a tie goes to the level nearest zero.
+    """
+    thresholds = []
+    for channel in range(len(held)):
+        levels = np.sort(held[channel])
+        candidates = np.concatenate([[0.0], 0.5 * (levels[1:] + levels[:-1])])
+        candidates = candidates[np.argsort(np.abs(candidates), kind="stable")]
+        counts = [wrong_decisions(bits[channel:channel + 1], held[channel:channel + 1], [level]).sum()
+                  for level in candidates]
+        thresholds.append(float(candidates[int(np.argmin(counts))]))
+    return np.array(thresholds)
+
+
+def sample_cycles(folder, vdd, clocks, offsets=False):
     """Bits and drives as (cycle, channel), with every decision checked against INT2.
 
     A decision against an INT2 input above the floor is a failed simulation,
-    not a converter error, so it stops the run.
+    not a converter error, so it stops the run. With offsets, as in a run with
+    mismatch, each comparator decides against its own threshold, which is
+    fitted per channel and must lie within the comparator offset bound.
     """
     bits, drives, held = read_cycles(folder, vdd, clocks)
-    wrong = wrong_decisions(bits, held)
+    thresholds = fitted_thresholds(bits, held) if offsets else np.zeros(len(held))
+    if np.any(np.abs(thresholds) > OFFSET_BOUND):
+        channel = int(np.argmax(np.abs(thresholds)))
+        raise BenchError(f"the decisions of channel {channel} split at {1e3 * thresholds[channel]:+.1f} mV of INT2, "
+                         f"beyond the comparator offset bound of {1e3 * OFFSET_BOUND:.0f} mV")
+    wrong = wrong_decisions(bits, held, thresholds)
     if wrong.any():
         channel, cycle = np.argwhere(wrong)[0]
         raise BenchError(f"{int(wrong.sum())} decisions disagree with INT2, first in channel {channel}, "
                          f"cycle {cycle}, at {1e3 * held[channel, cycle]:+.1f} mV")
-    return bits.astype(int).T, drives.astype(int).T
+    return bits.astype(int).T, drives.astype(int).T, thresholds
 
 
 def record_bits(folder, osr, bits, drives):
@@ -346,7 +381,7 @@ def main():
     clocks = SINE_CLOCKS if vsine is not None else DC_CLOCKS
 
     run = simulate(folder, vdd, osr, clocks, input_sources(vin, vsine, fin))
-    bits, drives = sample_cycles(folder, vdd, clocks)
+    bits, drives, thresholds = sample_cycles(folder, vdd, clocks, offsets=bool(os.environ.get("SIGNOFF_SEED")))
     stream = record_bits(folder, osr, bits, drives)
     mode = mode_for(osr == 15)
     result = reconstruct(stream.bits, mode)
@@ -375,6 +410,7 @@ def main():
     print(f"supply_power_mw = {supply * 1e3:.6g}")
     print(f"reference_power_mw = {references * 1e3:.6g}")
     print(f"decisions_checked = {stream.bits.size}")
+    print(f"decision_threshold_mv = {1e3 * float(np.max(np.abs(thresholds))):.3g}")
     print(f"timepoints_per_clock = {run.timepoints_per_clock:.1f}")
     print(f"ngspice_cpu_s = {run.cpu_seconds:.1f}")
 

@@ -41,6 +41,16 @@ Rosr    osr_src    osr_sel   1k
 Cosr    osr_sel    0         20f
 
 * ---------------------------------------------------------------------------
+* Breakpoints through the supply ramp
+* ---------------------------------------------------------------------------
+* The Icarus shim advances the generator in whole nanoseconds and voids the
+* run when ngspice later steps back by more than one. A long step rejected in
+* the supply ramp did that at ff_cold, so this source puts a breakpoint on
+* every nanosecond up to the first CLK edge.
+Vbreak  breaks     0  PULSE(0 0 0 1n 1n 1n 4n 150)
+Rbreak  breaks     0         1k
+
+* ---------------------------------------------------------------------------
 * Co-simulated generator, clocked by LCLK as in the converter
 * ---------------------------------------------------------------------------
 Ain     [lclk rst_n osr_sel]  [dclk drst dosr]  sense

@@ -267,7 +267,8 @@ block, in the order they were met.
    with a time reversal in the Icarus shim. A step rejected during the
    supply ramp came after the generator had already advanced. The
    converter keeps reltol 1e-3. The Hadamard bench, which needs no correct
-   decision, failed the same way at 1e-2 and 5e-3 and runs at 2e-3.
+   decision, failed the same way at 1e-2 and 5e-3, and runs at 1e-3 because
+   2e-3 cost 14% more CPU at ff_cold.
 
 4.11 Overload recovery read on single outputs
    The overload run first required every single output within 1% FS of the
@@ -275,6 +276,26 @@ block, in the order they were met.
    outputs carry about that much quantization noise. Recovery is now read
    on the mean over one Hadamard period (four outputs), with the count on
    single outputs printed beside it.
+
+4.12 Time reversal in the supply ramp under the Hadamard fault
+   With channel 1's drive tied to VDD, the Hadamard bench at ff_cold
+   printed five time reversals near 313 ns, in the supply ramp, and the
+   run was void. The shim advances Icarus in whole nanoseconds, the unit of
+   the generator's timescale, and ngspice had stepped back from 313.10 ns to
+   312.16 ns after the generator had advanced. Both the Hadamard bench and
+   the converter now put a breakpoint on every nanosecond up to the first
+   CLK edge, so no step in the ramp is longer than one unit. The patched
+   bench then ran through at ff_cold with 80 wrong elements and no
+   reversal, and a converter DC point at ff_cold ran through at reltol
+   2e-3 as well.
+
+4.13 Looser reltol costs more iterations
+   A converter DC point at ff_cold (160 clocks, +FS/4, extracted front end,
+   ramp breakpoints) took 55060 timepoints and 347719 Newton iterations at
+   reltol 1e-3, against 44251 timepoints and 384608 iterations at 2e-3,
+   with every decision right in both. The run's CPU time follows the
+   iterations (2329 s against 2517 s under load), so the converter keeps
+   1e-3.
 
 5. Mismatch
 ===========
@@ -289,6 +310,19 @@ block, in the order they were met.
    from 75 to 67 uV only, and the chopper drivers had no effect (their
    mismatch removed, slower edges, or four and sixteen times the strength).
    The row stays open.
+
+5.2 Comparator offset read as wrong decisions
+   Both seeded converter runs at ss_hot stopped on the decision check, with
+   31 and 36 decisions against the sign of INT2. In each channel the
+   disagreeing decisions all sat on one side of zero, between +5.1 and
+   +17.6 mV in sample 1 and between -36.1 and -5.5 mV in channel 2 of
+   sample 2, which is the comparator's own offset and not a lost
+   regeneration. In a run with mismatch the check now fits one threshold a
+   channel (13.6, 11.8, -3.1 and 0 mV in sample 1, 0, 0, -34.0 and 3.9 mV in
+   sample 2), stops the run if a threshold lies beyond the 50 mV offset
+   bound, and counts every decision against that threshold. Both samples
+   then have no wrong decision. Runs without mismatch keep the threshold at
+   zero.
 
 6. Layout of the front end
 ==========================

@@ -48,7 +48,8 @@ def test_cycles_read_back(tmp_path):
     bits, drives, held = case()
     write_waves(tmp_path, bits, drives, held)
     clocks = LEAD + CLOCKS
-    read_bits, read_drives = converter.sample_cycles(tmp_path, VDD, clocks)
+    read_bits, read_drives, thresholds = converter.sample_cycles(tmp_path, VDD, clocks)
+    assert not thresholds.any()
     assert read_bits.shape == (CLOCKS, 4)
     assert np.array_equal(read_bits.T, bits)
     assert np.array_equal(read_drives.T, drives)
@@ -88,3 +89,39 @@ def test_half_level_bit_fails(tmp_path):
     clocks = LEAD + CLOCKS
     with pytest.raises(converter.BenchError, match="bit of channel 0"):
         converter.sample_cycles(tmp_path, VDD, clocks)
+
+
+def offset_case(offsets, spread=0.04):
+    """Decisions of comparators whose thresholds sit at the given INT2 levels."""
+    generator = np.random.default_rng(7)
+    drives = generator.integers(0, 2, (4, CLOCKS))
+    held = generator.uniform(-spread, spread, (4, CLOCKS))
+    bits = (held > np.asarray(offsets)[:, None]).astype(int)
+    return bits, drives, held
+
+
+def test_comparator_offset_needs_offsets_allowed(tmp_path):
+    bits, drives, held = offset_case([0.0, -0.02, 0.0, 0.015])
+    write_waves(tmp_path, bits, drives, held)
+    clocks = LEAD + CLOCKS
+    with pytest.raises(converter.BenchError, match="disagree with INT2"):
+        converter.sample_cycles(tmp_path, VDD, clocks)
+    read_bits, _, thresholds = converter.sample_cycles(tmp_path, VDD, clocks, offsets=True)
+    assert np.array_equal(read_bits.T, bits)
+    assert abs(thresholds[1] + 0.02) < 0.015 and abs(thresholds[3] - 0.015) < 0.015
+
+
+def test_wrong_decision_beside_an_offset_stops_the_run(tmp_path):
+    bits, drives, held = offset_case([0.0, -0.02, 0.0, 0.0])
+    cycle = int(np.argmax(held[1]))
+    bits[1, cycle] = 0
+    write_waves(tmp_path, bits, drives, held)
+    with pytest.raises(converter.BenchError, match="channel 1"):
+        converter.sample_cycles(tmp_path, VDD, LEAD + CLOCKS, offsets=True)
+
+
+def test_threshold_beyond_the_offset_bound_stops_the_run(tmp_path):
+    bits, drives, held = offset_case([0.0, 0.0, 0.065, 0.0], spread=0.12)
+    write_waves(tmp_path, bits, drives, held)
+    with pytest.raises(converter.BenchError, match="channel 2 split"):
+        converter.sample_cycles(tmp_path, VDD, LEAD + CLOCKS, offsets=True)

@@ -33,8 +33,19 @@ def test_unknown_corner_gets_every_window():
     assert (start, stop) == (4.5e-9, 10.8e-9)
 
 
-def test_breakpoints_follow_every_clock():
+RAMP = round(converter.TSTART / converter.RAMP_SPACING) - 1
+
+
+def test_breakpoints_step_through_the_ramp():
     times = converter.breakpoints(3, (6.2e-9, 8.2e-9), 200e-12)
+    ramp = times[:RAMP]
+    assert ramp[0] == pytest.approx(converter.RAMP_SPACING)
+    assert ramp[-1] < converter.TSTART
+    assert np.diff(ramp) == pytest.approx(converter.RAMP_SPACING)
+
+
+def test_breakpoints_follow_every_clock():
+    times = converter.breakpoints(3, (6.2e-9, 8.2e-9), 200e-12)[RAMP:]
     assert len(times) == 3 * 11
     first = converter.TSTART + 6.2e-9
     assert times[0] == pytest.approx(first)
@@ -85,4 +96,4 @@ def test_deck_carries_the_solver_and_the_window(tmp_path):
     assert "set xtrtol=7" in text
     assert ".options klu reltol=0.002 method=trap" in text
     assert "rusage totiter traniter tranpoints" in text
-    assert len(re.findall(r"\d\.\d{4}n 0", text)) == 20 * 11
+    assert len(re.findall(r"\d\.\d{4}n 0", text)) == 20 * 11 + RAMP
