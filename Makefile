@@ -57,8 +57,21 @@ overload: deps rtl
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
+# The smaller configurations run beside the converter's, with their logs
+# printed once it ends, so they add no time of their own.
+SIDE_CONFIGS := $(filter-out $(SIGNOFF),$(CONFIGS))
+
 signoff: deps rtl layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p $(BUILD)/logs
+	@pids=""; for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > $(BUILD)/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	echo "== signoff run $(SIGNOFF)"; status=0; signoff run $(SIGNOFF) || status=1; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo "== signoff run signoff/$${entry#*:}.toml"; cat $(BUILD)/logs/$${entry#*:}.log; \
+	done; exit $$status
 
 check: test signoff
 	@echo "== open items (signoff/pending)"

@@ -77,6 +77,10 @@ R_BREAK = 1e3
 # one unit. A long step rejected in the supply ramp did that at ff_cold, so
 # breakpoints every nanosecond hold every step of the ramp below one unit.
 #
+# Device bypass skips a transistor's evaluation while its terminal voltages
+# stay inside the Newton tolerances. At tt it took a DC point from 1595 to
+# 1231 CPU seconds with the same iterations and every decision right.
+#
 # Strobe windows are times after the CLK rising edge. Each starts 0.5 ns
 # before STB falls in the converter (5.1 ns at ff_cold, 6.8 ns at tt, 7.9 ns
 # at ss_cold, 9.1 ns at ss_hot) and ends 0.5 ns after the comparator bench's
@@ -96,6 +100,7 @@ class Solver:
     spacing: float = 200e-12
     method: str = "trap"
     max_step: float = 10e-9
+    bypass: int = 1
 
 
 SOLVER = Solver()
@@ -199,7 +204,7 @@ def write_deck(folder, header, netlist, vvp, vdd, osr, clocks, inputs, window, s
         f".meas tran idd avg i(Vdd) from={settled:.6g} to={stop:.6g}",
         f".meas tran irefp avg i(Vrefp) from={settled:.6g} to={stop:.6g}",
         f".meas tran irefn avg i(Vrefn) from={settled:.6g} to={stop:.6g}",
-        f".options klu reltol={solver.reltol:g} method={solver.method}",
+        f".options klu reltol={solver.reltol:g} method={solver.method} bypass={solver.bypass}",
         ".control",
         "set num_threads=1",
         f"set xtrtol={solver.xtrtol:g}",

@@ -73,13 +73,14 @@ xadc vdd 0 vinp vinn vrefp vrefn ibias clk lclk hd0 hd1 hd2 hd3 chd bit0 bit1 bi
 * The comparator decisions do not matter here, but reltol stays at the
 * converter's 1e-3. At 5e-3 ngspice rejected steps after the co-simulated
 * generator had moved on and the Icarus shim voided the run with a time
-* reversal error, and at 2e-3 the ff_cold run took 14% more CPU.
+* reversal error, and at 2e-3 the ff_cold run took 14% more CPU. Device
+* bypass is on, as in the converter.
 *
 * The gate levels are read where phase 1 starts (P1 rising) and where the
 * sample is taken (P1D falling) in every cycle, and an element counts as
 * right only when H and HB both sit within a tenth of their rails. The
 * chopper phase is read mid phase 1 and at the sample.
-.options klu reltol=1e-3
+.options klu reltol=1e-3 bypass=1
 .control
 set num_threads=1
 set xtrtol=7

@@ -297,6 +297,19 @@ block, in the order they were met.
    iterations (2329 s against 2517 s under load), so the converter keeps
    1e-3.
 
+4.14 Device bypass and a looser trtol for the Hadamard bench
+   The same DC point at tt (160 clocks, +FS/4, extracted front end), run
+   side by side, took 1595 CPU seconds with device bypass off and 1231 s
+   with it on, at 306.5 and 305.8 timepoints a clock, 210949 and 211045
+   iterations, and all 596 decisions right in both. The DC error read
+   -0.119 %FS and -0.068 %FS and the worst channel 0.032 %FS and
+   0.030 %FS, because the two bitstreams part after a decision near zero.
+   Both benches on the whole converter run with bypass on. For the Hadamard
+   bench, trtol 20 in place of 7 took tt from 22264 to 12446 timepoints,
+   but at ff_cold it needed 12 iterations a timepoint and 1590 CPU seconds
+   against 1416 s (the two ran under different machine load), so the bench
+   keeps 7.
+
 5. Mismatch
 ===========
 

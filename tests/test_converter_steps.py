@@ -94,6 +94,6 @@ def test_deck_carries_the_solver_and_the_window(tmp_path):
                                 converter.input_sources(0.25), (6.2e-9, 8.2e-9), solver)
     text = deck.read_text()
     assert "set xtrtol=7" in text
-    assert ".options klu reltol=0.002 method=trap" in text
+    assert ".options klu reltol=0.002 method=trap bypass=1" in text
     assert "rusage totiter traniter tranpoints" in text
     assert len(re.findall(r"\d\.\d{4}n 0", text)) == 20 * 11 + RAMP
