@@ -36,6 +36,25 @@ Vsb0   ibb0  ibb0_ch  0
 Xch    vdd 0 inp inn refp refn vcm ibf0_ch ibb0_ch hd chd
 +      p1 p1b p1d p1db p2 p2b p2d p2db stb bit  channel
 
+* Time step through each strobe. Left to itself ngspice steps over the
+* StrongARM regeneration, which takes about 0.2 ns, and the latch resolves
+* against its input: 24 of 150 decisions after the ramp went against INT2
+* inputs of up to 0.44 V at ss_hot. INT2 then ran to 0.9 V differential, one
+* OTA2 output reached 0.05 V, and the filtered INT2 common mode rose 18 mV,
+* which the settling criterion read as start-up. Zero-volt pulses put
+* breakpoints every 200 ps from 4.4 to 11.4 ns after each CLK rise (STB falls
+* 5.1 ns after it at ff_cold and 9.1 ns at ss_hot), as in the converter bench.
+Vbk1   bk1  0    pulse(0 0 14.4n 0.2n 0.2n 0.2n 200n)
+Vbk2   bk2  bk1  pulse(0 0 15.2n 0.2n 0.2n 0.2n 200n)
+Vbk3   bk3  bk2  pulse(0 0 16.0n 0.2n 0.2n 0.2n 200n)
+Vbk4   bk4  bk3  pulse(0 0 16.8n 0.2n 0.2n 0.2n 200n)
+Vbk5   bk5  bk4  pulse(0 0 17.6n 0.2n 0.2n 0.2n 200n)
+Vbk6   bk6  bk5  pulse(0 0 18.4n 0.2n 0.2n 0.2n 200n)
+Vbk7   bk7  bk6  pulse(0 0 19.2n 0.2n 0.2n 0.2n 200n)
+Vbk8   bk8  bk7  pulse(0 0 20.0n 0.2n 0.2n 0.2n 200n)
+Vbk9   bk9  bk8  pulse(0 0 20.8n 0.2n 0.2n 0.2n 200n)
+Rbk    bk9  0    1k
+
 * gate load of the other three channels
 Cl_p1   p1   0  400f
 Cl_p1d  p1d  0  400f
@@ -82,6 +101,7 @@ Ccm2   cm2      0    1p
 .control
 set num_threads=1
 save v(vcm) v(cm1) v(cm2) i(vsf0) i(vsb0) i(v.xd_f1.vsense) i(v.xd_f2.vsense) i(v.xd_f3.vsense) i(v.xd_b1.vsense) i(v.xd_b2.vsense) i(v.xd_b3.vsense)
++ v(bit) v(xch.xbe.outp) v(xch.xbe.outn)
 run
 
 * Final values are means over the last 10 us on a 10 ns grid, since the
@@ -110,6 +130,22 @@ foreach sig i(vsf0) i(vsb0) i(v.xd_f1.vsense) i(v.xd_f2.vsense) i(v.xd_f3.vsense
   end
 end
 
+* Every decision after the ramp against INT2 just before its strobe (10 ns
+* after the clock period starts) and BIT in phase 1 (60 ns); INT2 inputs
+* below 5 mV may go either way.
+let wrong = 0
+let k = 50
+while k lt 200
+  let int2 = v(xch.xbe.outp)[20*k+1] - v(xch.xbe.outn)[20*k+1]
+  let high = v(bit)[20*k+6] gt 0.9
+  if abs(int2) gt 5e-3
+    if (int2 gt 0) ne high
+      let wrong = wrong + 1
+    end
+  end
+  let k = k + 1
+end
+
 let settle_us = (settle - 10e-6)*1e6
 let vcm_final = mean(v(vcm)[length(v(vcm))-tail, length(v(vcm))-1])
 let vcm_error_mv = 1000*abs(vcm_final - 0.5)
@@ -123,5 +159,6 @@ echo "vcm_ripple_mv = $&vcm_ripple_mv"
 echo "vcm_v = $&vcm_final"
 echo "out_cm1_v = $&cm1_final"
 echo "out_cm2_v = $&cm2_final"
+echo "wrong_decisions = $&wrong"
 .endc
 .end

@@ -264,9 +264,9 @@ Item                           State
 Model rows (SNDR, SFDR)        model bench not built, mismatch samples come with it
 Model against transistors      comes with the model bench
 Ideal model against theory     1.56 dB against 1 dB after three recorded attempts
+Chopped OTA1 residual offset   -124 to +435 uV (six samples, extracted) against +-90 uV
 Reconstruction RTL             rtl/reconstruct.sv, its cocotb bench and the flow not built
-Drawn front end                layout, DRC, LVS and extraction not built
-Overload and recovery run      transistor run of the stable input range not built
-Corner crossings               not run
-Planted faults                 the model, layout and logic faults come with their parts
+Overload recovery              28 outputs against 20, 17 of them the reconstruction filter's span
+Planted faults                 the model and logic faults come with their parts
+CI time                        over the 45 minutes aimed at on 8 cores
 =============================  ================================================================

@@ -310,6 +310,18 @@ block, in the order they were met.
    against 1416 s (the two ran under different machine load), so the bench
    keeps 7.
 
+4.15 Start-up figure read from lost comparator decisions
+   With the extracted front end the start-up bench read 27.83 us at ss_hot.
+   The late quantity was the filtered INT2 common mode, 18 mV (3.8%) high
+   from 36 to 38 us. ngspice stepped over the StrongARM regeneration, and 24
+   of the 150 decisions after the ramp went against INT2 inputs of up to
+   0.44 V (30 on the schematic, which passed by chance). INT2 then ran to
+   0.9 V differential and one OTA2 output to 0.05 V, where its CMFB loses
+   hold. The extraction only changed the steps. Zero-volt pulse sources now
+   put breakpoints every 200 ps through each strobe, as in the converter
+   bench, and the bench prints its wrong decisions: none at any corner, INT2
+   within 0.11 V, and 1.63 us at ss_hot.
+
 5. Mismatch
 ===========
 
