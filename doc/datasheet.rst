@@ -155,19 +155,22 @@ code.
 6. Performance
 ==============
 
-The figures below come from the CI run of ``make check`` on commit 22057bd
-(signoff 1.6c). Converter figures are from whole-converter transients on
-transistors, with every block simulated from its SPICE schematic, junction
-areas and estimated wire loads, and the Hadamard generator co-simulated. No
-figure comes from an extracted layout yet.
+The figures below come from the CI run of ``make check`` on a clean clone of
+commit 4c4247c (signoff 1.6c). Converter figures are from whole-converter
+transients on transistors with the Hadamard generator co-simulated. The
+front end is simulated from the capacitance-only extraction of its layout,
+and the other blocks from their SPICE schematics with junction areas and
+estimated wire loads.
 
 =========================================  ==========  ==========  ==============  ==========================
 Parameter                                  Limit       Worst       Corner          Source
 =========================================  ==========  ==========  ==============  ==========================
-DC error, OSR 5, inputs 0 and +-FS/4       1 %FS       0.161 %FS   ss_hot          transistors, schematic
-Channel mean error, +FS/4                  1 %FS       0.046 %FS   ss_cold         transistors, schematic
-Sine fundamental error, 100 kHz, -6 dBFS   1 %FS       0.049 %FS   tt              transistors, schematic
-Supply power, OSR 5, 1.8 V, 27 C           5 mW        2.63 mW     tt              transistors, schematic
+DC error, OSR 5, inputs 0 and +-FS/4       1 %FS       0.161 %FS   ss_hot          transistors, extracted FE
+Channel mean error, +FS/4                  1 %FS       0.063 %FS   ff_cold         transistors, extracted FE
+DC error, +FS/4, two mismatch samples      1 %FS       0.159 %FS   ss_hot          transistors, extracted FE
+Channel error, two mismatch samples        1 %FS       0.101 %FS   ss_hot          transistors, extracted FE
+Sine fundamental error, 100 kHz, -6 dBFS   1 %FS       0.199 %FS     tt              transistors, extracted FE
+Supply power, OSR 5, 1.8 V, 27 C           5 mW        2.57 mW     tt              transistors, extracted FE
 SNDR, OSR 15, 20 kHz                       60 dB       not built   all             model
 SNDR, OSR 5, 100 kHz                       38 dB       not built   all             model
 SFDR, OSR 15, 20 kHz, offsets cancelled    66 dB       not built   all             model
@@ -178,17 +181,21 @@ Ideal model against theory                 1 dB        1.56 dB     none         
 
 The sine figure is the vector error of the fitted fundamental against the
 mean fundamental of 16 bit-true ideal runs on the same samples. Against the
-linear response of the reconstruction the same record reads 0.77 %FS, of
+linear response of the reconstruction the same record reads 0.92 %FS, of
 which the ideal loop itself accounts for 0.7 to 0.8 %FS, because the
 quantizer's effective gain moves the signal transfer away from two clocks of
 delay at 100 kHz. Each DC record averages 12 outputs (three Hadamard
 periods) after the fill of 17 outputs, and the channel error holds each
 channel's words against that channel's exact response to the input.
+In the mismatch samples each comparator decides against its own offset, so
+the decision check there fits one threshold a channel (15.1 and 32.2 mV of
+INT2 at most in the two samples) and counts every decision against it.
 
 7. Block figures by corner
 ==========================
 
-Every figure below is from the same CI run, on the schematic, at the four
+Every figure below is from the same CI run, with the front end extracted
+from its layout and the other blocks on their schematics, at the four
 sign-off corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and cap
 high), ss_hot (1.71 V, 125 C, res and cap high) and ff_cold (1.89 V, -40 C,
 res and cap low).
@@ -196,27 +203,25 @@ res and cap low).
 =====================================  ========  =======  =======  =======  =======
 Figure                                 Limit     tt       ss_cold  ss_hot   ff_cold
 =====================================  ========  =======  =======  =======  =======
-INT1 settling (ns)                     <= 80     47.3     49.5     53.2     41.6
-Sampling network THD (dBc)             <= -72    -96.2    -84.8    -104.0   -104.8
-DC error, worst of three inputs (%FS)  <= 1      0.141    0.057    0.161    0.041
-Channel mean error, +FS/4 (%FS)        <= 1      0.044    0.046    0.038    0.013
-Phase margin INT1 (deg)                >= 60     74.8     77.2     76.1     70.2
+INT1 settling (ns)                     <= 80     54.7     64.5     50.2     53.1
+Sampling network THD (dBc)             <= -72    -88.7    -83.1    -78.2    -93.9
+DC error, worst of three inputs (%FS)  <= 1      0.124    0.104    0.161    0.098
+Channel mean error, +FS/4 (%FS)        <= 1      0.013    0.042    0.058    0.063
+Phase margin INT1 (deg)                >= 60     75.8     77.2     76.7     72.7
 Phase margin INT2 (deg)                >= 60     84.0     85.8     84.5     82.7
-Phase margin CM1 (deg)                 >= 45     77.6     77.4     77.3     75.4
+Phase margin CM1 (deg)                 >= 45     77.5     76.9     77.3     75.5
 Phase margin CM2 (deg)                 >= 45     77.7     79.5     78.9     75.5
-Start-up (us)                          <= 20     1.24     2.82     1.62     0.95
+Start-up (us)                          <= 20     1.42     2.82     1.63     1.01
+Start-up wrong decisions               0         0        0        0        0
 Switch on-resistance (ohm)             <= 1000   489      827      819      473
-OTA1 gain, 0.30 to 0.70 V (dB)         >= 60     82.1     80.1     75.9     84.7
+OTA1 gain, 0.30 to 0.70 V (dB)         >= 60     82.2     80.4     75.7     84.8
 OTA2 gain, 0.30 to 0.70 V (dB)         >= 60     87.0     89.2     82.1     89.8
 Nonoverlap gap (ns)                    >= 2      3.72     4.35     5.17     2.67
 Comparator decision, 10 uV (ns)        <= 10     0.90     2.05     1.14     0.68
-VCM error (mV)                         <= 30     2.9      14.0     11.6     14.4
-Bias output error (%)                  <= 1      0.054    0.164    0.044    0.054
+VCM error (mV)                         <= 30     2.8      13.9     11.7     14.3
+Bias output error (%)                  <= 1      0.054    0.165    0.044    0.054
 Hadamard rows, wrong elements          0         0        0        0        0
 =====================================  ========  =======  =======  =======  =======
-
-Settling and THD are rows on the extracted layout, so they stay open until
-the front end is drawn, although the schematic meets them.
 
 8. Layout
 =========

@@ -149,7 +149,9 @@ covers it. A row whose test is not built yet says so.
        strobe and the regeneration after it, set per corner from the strobe
        time and the comparator decision time. Every decision is still
        checked against INT2, and the frozen-driver fault no longer reruns a
-       converter point.
+       converter point. Device bypass on the whole-converter benches cut a
+       DC point at tt from 1595 to 1231 CPU seconds at the same iterations.
+       A looser reltol gave fewer timepoints but more iterations.
      - The converter bench prints ``timepoints_per_clock`` (297 at tt, 295
        to 333 at the other corners, schematic) and ``decisions_checked``.
        The CI time is recorded in the README.

@@ -322,6 +322,17 @@ block, in the order they were met.
    bench, and the bench prints its wrong decisions: none at any corner, INT2
    within 0.11 V, and 1.63 us at ss_hot.
 
+4.16 Converter runs slow each other down
+   In CI the DC points at tt took 1758 to 1788 CPU seconds with eight
+   converter runs sharing the machine, against 1231 s for the same point
+   with about six runs of mixed benches beside it. Each converter ngspice
+   holds 1.26 GB (430 MB for the one-channel start-up bench). The kit's
+   transistor models are subcircuits whose binned model cards depend on
+   instance parameters, which points to a copy of the cards for every
+   transistor. The runs then appear to compete for memory bandwidth rather
+   than for cores, so CPU seconds under load do not fall with the timepoint
+   count alone.
+
 5. Mismatch
 ===========
 

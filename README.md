@@ -18,31 +18,36 @@ metering and 1 MS/s at OSR 5 for the control loop, from 1.71 V to 1.89 V and
 
 ## Results
 
-The figures below come from `make check` in CI on commit 22057bd (signoff
-1.6c, four corners). Every block was simulated from its SPICE schematic with
-junction areas and estimated wire loads, since no layout is drawn yet. The
-converter rows ran the whole converter on transistors with the Hadamard
-generator co-simulated in Icarus through d_cosim. The model rows are not
-built yet.
+The figures below come from `make check` in CI on a clean clone of commit
+4c4247c (signoff 1.6c, four corners). The front end is the drawn layout,
+simulated from its capacitance-only extraction in every bench that uses it,
+the whole-converter runs included. The other blocks are SPICE schematics with
+junction areas and estimated wire loads. The converter rows ran the whole
+converter on transistors with the Hadamard generator co-simulated in Icarus
+through d_cosim. The model rows are not built yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DC error, OSR 5, 0 and +-FS/4 | <= 1 %FS | 0.161 %FS | ss_hot, +FS/4 | transistors, schematic |
-| Worst channel's own mean error, +FS/4 | <= 1 %FS | 0.046 %FS | ss_cold | transistors, schematic |
-| Sine fundamental, OSR 5, 100 kHz, -6 dBFS | <= 1 %FS | 0.049 %FS | tt | transistors, schematic |
-| Supply power, OSR 5 | <= 5 mW | 2.63 mW | tt | transistors, schematic |
-| INT1 settling, 0.1% of a full DAC step | <= 80 ns | 53.2 ns | ss_hot | schematic (extraction pending) |
-| Sampling network THD, 20 kHz | <= -72 dBc | -84.8 dBc | ss_cold | schematic (extraction pending) |
-| Phase margin INT1, INT2 | >= 60 deg | 70.2, 82.7 deg | ff_cold | schematic |
-| Phase margin CM1, CM2 | >= 45 deg | 75.4, 75.5 deg | ff_cold | schematic |
-| Start-up after the supply ramp | <= 20 us | 2.82 us | ss_cold | schematic |
+| DC error, OSR 5, 0 and +-FS/4 | <= 1 %FS | 0.161 %FS | ss_hot, +FS/4 | transistors, extracted front end |
+| Worst channel's own mean error, +FS/4 | <= 1 %FS | 0.063 %FS | ff_cold | transistors, extracted front end |
+| Sine fundamental, OSR 5, 100 kHz, -6 dBFS | <= 1 %FS | 0.199 %FS | tt | transistors, extracted front end |
+| Supply power, OSR 5 | <= 5 mW | 2.57 mW | tt | transistors, extracted front end |
+| DC and channel error, +FS/4, two mismatch samples | <= 1 %FS | 0.159, 0.101 %FS | ss_hot | transistors, extracted front end |
+| INT1 settling, 0.1% of a full DAC step | <= 80 ns | 64.5 ns | ss_cold | extracted |
+| Sampling network THD, 20 kHz | <= -72 dBc | -78.2 dBc | ss_hot | extracted |
+| Sampling network THD, three mismatch samples | <= -72 dBc | -83.0 dBc | ss_cold | extracted |
+| Phase margin INT1, INT2 | >= 60 deg | 72.7, 82.7 deg | ff_cold | extracted front end, schematic back end |
+| Phase margin CM1, CM2 | >= 45 deg | 75.5, 75.5 deg | ff_cold | extracted front end, schematic back end |
+| Start-up after the supply ramp | <= 20 us | 2.82 us | ss_cold | extracted front end |
 | Signal switch on-resistance | <= 1000 ohm | 827 ohm | ss_cold | schematic |
-| OTA1, OTA2 gain over 0.30 to 0.70 V | >= 60 dB | 75.9, 82.1 dB | ss_hot | schematic |
+| OTA1, OTA2 gain over 0.30 to 0.70 V | >= 60 dB | 75.7, 82.1 dB | ss_hot | extracted front end, schematic |
 | Nonoverlap gap | >= 2 ns | 2.67 ns | ff_cold | schematic |
 | Comparator decision, 10 uV | <= 10 ns | 2.05 ns | ss_cold | schematic |
-| VCM against 0.50 V | <= 30 mV | 14.4 mV | ff_cold | schematic |
-| Bias outputs against 10 uA | <= 1 % | 0.16 % | ss_cold | schematic |
-| Co-simulated Hadamard rows, wrong elements | 0 | 0 | every corner | co-simulation |
+| Comparator offset, mean +-3 sigma of six samples | <= 50 mV | -19.4 to +39.4 mV | ss_hot | schematic |
+| Chopped OTA1 residual offset, six samples | <= 90 uV | -124 to +435 uV (missed) | ff_cold | extracted |
+| VCM against 0.50 V | <= 30 mV | 14.3 mV | ff_cold | schematic |
+| Bias outputs against 10 uA | <= 1 % | 0.165 % | ss_cold | schematic |
+| Co-simulated Hadamard rows, wrong elements | 0 | 0 | every corner | co-simulation, extracted front end |
 | Ideal model against theory, 1, 2, 4 channels | <= 1 dB | 1.56 dB (missed) | - | model |
 | SNDR OSR 15, SNDR OSR 5, SFDR OSR 15 | 60, 38, 66 dB | not built | - | model |
 
@@ -105,22 +110,28 @@ The table below lists the folders.
 
 ## Run time
 
-The converter bench now runs at trtol 7 with breakpoints only around each
-strobe, at 287 to 318 timepoints a clock (545 before). With the extracted
-front end in every bench a DC point costs 1020 to 1690 CPU seconds and the
-300-clock sine 1940 s (CI run on a clean clone of commit 2439b4c, eight
-runs sharing the machine). CI took 81.8 minutes on 8 cores, over the 45
-aimed at, and ended in SIGNOFF FAIL on four items that were then added to
-`signoff/pending` (start-up at ss_hot on the extracted front end, the two
-converter mismatch rows, and the fault rerun at ff_cold). The CI time
-stands there as ci_time. The table gives the CPU seconds of one run of each bench.
+The converter bench runs at trtol 7 with breakpoints only around each strobe
+and through the supply ramp, with device bypass on, at 302 to 345 timepoints
+a clock (545 at trtol 2 before). In the CI run on a clean clone of commit
+4c4247c, with eight runs sharing the machine, a DC point cost 1680 to 2684
+CPU seconds and the 300-clock sine 3168 s. CI took 128.2 minutes on
+8 cores here, far over the 45 aimed at, and the time stands in `signoff/pending` as
+ci_time. The spec check took 110 minutes, because the sine and the two
+mismatch converter runs start only after the twelve DC points, and the
+fault rerun 18 minutes. The converter runs slow each other down (Design
+failures, section 4.16), so CPU seconds under load are well above those of
+a run alone. pytest passed 105 cases, `signoff/front_end.toml` ended in
+SIGNOFF PASS and `signoff/mekquadsigma.toml` in SIGNOFF OPEN, every failed
+item being on the pending list. The
+table gives the CPU seconds of one run of each bench in that CI run.
 
 | Bench | Runs in CI | CPU seconds per run |
 |---|---|---|
-| converter, DC point (160 clocks) | 14 | 1020 to 1690 |
-| converter, sine (300 clocks) | 1 | 1940 |
-| hadamard, whole converter (80 clocks) | 4, and 4 under the fault | 235 at tt, 520 at ff_cold, schematic |
-| sampling | 7 | about 294, extracted |
-| ota1_offset, comparator_offset | 6 each | 32, 12 |
-| startup, switches, otagain1, otagain2 | 16 | 3 to 450 |
-| settling, stability, comparator, clocks, ideal | 17 | 2 to 14 |
+| converter, DC point (160 clocks) | 14 | 1680 to 2684 |
+| converter, sine (300 clocks) | 1 | 3168 |
+| hadamard, whole converter (85 clocks) | 4, and 4 under the fault | 884 to 1398 |
+| startup, one channel (40 us) | 4 | about 800 |
+| ota1_offset | 6 | about 205 |
+| sampling | 7 | about 300 |
+| switches, otagain1, otagain2 | 12 | 150 to 220 |
+| comparator_offset, comparator, clocks, stability, settling, ideal | 23 | 2 to 35 |
