@@ -123,15 +123,16 @@ failures, section 4.16), so CPU seconds under load are well above those of
 a run alone. pytest passed 105 cases, `signoff/front_end.toml` ended in
 SIGNOFF PASS and `signoff/mekquadsigma.toml` in SIGNOFF OPEN, every failed
 item being on the pending list. The
-table gives the CPU seconds of one run of each bench in that CI run.
+table gives the CPU seconds of one run of each bench in that CI run, except
+where a row names another run.
 
 | Bench | Runs in CI | CPU seconds per run |
 |---|---|---|
 | converter, DC point (160 clocks) | 14 | 1680 to 2684 |
 | converter, sine (300 clocks) | 1 | 3168 |
 | hadamard, whole converter (85 clocks) | 4, and 4 under the fault | 884 to 1398 |
-| startup, one channel (40 us) | 4 | about 800 |
+| startup, one channel (40 us) | 4 | 832 at ss_hot, a run by hand of the same bench |
 | ota1_offset | 6 | about 205 |
-| sampling | 7 | about 300 |
+| sampling | 7 | about 294, from the CI run on 2439b4c |
 | switches, otagain1, otagain2 | 12 | 150 to 220 |
 | comparator_offset, comparator, clocks, stability, settling, ideal | 23 | 2 to 35 |
