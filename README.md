@@ -131,7 +131,7 @@ where a row names another run.
 | converter, DC point (160 clocks) | 14 | 1680 to 2684 |
 | converter, sine (300 clocks) | 1 | 3168 |
 | hadamard, whole converter (85 clocks) | 4, and 4 under the fault | 884 to 1398 |
-| startup, one channel (40 us) | 4 | 832 at ss_hot, a run by hand of the same bench |
+| startup, one channel (40 us) | 4 | 832 at ss_hot, a run of the same bench outside CI |
 | ota1_offset | 6 | about 205 |
 | sampling | 7 | about 294, from the CI run on 2439b4c |
 | switches, otagain1, otagain2 | 12 | 150 to 220 |
