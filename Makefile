@@ -33,12 +33,20 @@ $(BUILD)/rtl/hadamard_gen.vvp: rtl/hadamard_gen.sv
 # ---------------------------------------------------------------------------
 # Layout of the first integrator
 # ---------------------------------------------------------------------------
-.PHONY: layout layout-png
+.PHONY: gds layout layout-png
 PYTHON_EXE ?= python3
 
-layout: deps
+# Magic's extraction, with each set of parallel fingers merged into one
+# device, is the front end that every bench simulates. The extraction stops
+# on a layout that does not match the schematic, so the planted layout fault
+# builds the GDS alone and is left to sign-off's own LVS.
+gds: deps
 	mkdir -p $(BUILD)/layout
 	$(PYTHON) layout/front_end.py $(BUILD)/layout/front_end.gds
+
+layout: gds
+	signoff extract layout/extract.toml front_end
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/front_end.spice $(BUILD)/extracted/front_end_merged.spice
 
 # The picture needs the klayout module, which only PYTHON_EXE carries.
 layout-png: layout

@@ -40,8 +40,15 @@ H_READ = 60e-9             # mid phase 1, after h settled at the last phase 2 ed
 BIT_READ = 150e-9          # phase 2, the strobe of this cycle has long decided
 SAMPLE_TIME = 102e-9       # P1 opens about 2 ns after the falling CLK edge
 SETTLE_CYCLES = 10         # left out of the power average
-DC_CLOCKS = 160
-SINE_CLOCKS = 300
+# A DC record averages two Hadamard periods (8 outputs) after the 17-output
+# fill of the OSR 5 reconstruction. The DC figure is then mostly the record's
+# quantization residue: on the ideal loop from random starting states (200
+# records at each DC point) its 95th percentile was at most 0.17 %FS with 8
+# outputs, 0.16 %FS with 12 (160 clocks) and 0.34 to 0.37 %FS with 4. A pytest case
+# holds the +FS/4 point below 0.2 %FS.
+DC_CLOCKS = 140
+# The sine record fits two periods of 100 kHz (20 outputs) after the fill.
+SINE_CLOCKS = 200
 INPUT_CM = 0.45
 DECISION_FLOOR = 5e-3      # INT2 inputs below this may decide either way
 RAMP_SPACING = 1e-9        # breakpoints up to the first CLK edge

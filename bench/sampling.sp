@@ -107,11 +107,15 @@ S5  xfe.cmc   cm0   init 0 fe_init
 * Run, 4 clocks to settle and one tone period of 256 clocks
 * ---------------------------------------------------------------------------
 * The charge on the top plates is frozen from 101 ns to 102 ns of every
-* clock, and the post script reads it there.
+* clock, and the post script reads it there. The clock edges are breakpoints
+* and reltol 1e-5 holds the step; a 5 ns step limit read the same THD as
+* 0.5 ns at ss_hot (-78.21 dBc) in 447 CPU seconds against 761 s. reltol
+* 1e-4 moved it by 0.45 dB and a 300 fC charge tolerance by 2.2 dB, so
+* neither is taken.
 .control
 set num_threads=1
 save xfe.tp xfe.bp xfe.tn xfe.bn h outp outn
-tran 0.5n 52.1u 0 0.5n
+tran 0.5n 52.1u 0 5n
 let vcs = v(xfe.bp) - v(xfe.tp) - v(xfe.bn) + v(xfe.tn)
 let vout = v(outp) - v(outn)
 meas tran vout_max max vout

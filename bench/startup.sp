@@ -93,7 +93,7 @@ Bcm2   cm2_raw  0  V = 0.5*(v(xch.xbe.outp) + v(xch.xbe.outn))
 Rcm2   cm2_raw  cm2  800k
 Ccm2   cm2      0    1p
 
-.tran 10n 40u
+.tran 10n 24u
 
 * ---------------------------------------------------------------------------
 * Settling after the ramp, 1 percent of each final value
@@ -104,10 +104,13 @@ save v(vcm) v(cm1) v(cm2) i(vsf0) i(vsb0) i(v.xd_f1.vsense) i(v.xd_f2.vsense) i(
 + v(bit) v(xch.xbe.outp) v(xch.xbe.outn)
 run
 
-* Final values are means over the last 10 us on a 10 ns grid, since the
-* output common modes carry a few mV of bit-pattern wander.
+* Final values are means over the last 5 us on a 10 ns grid, since the
+* output common modes carry a few mV of bit-pattern wander. A quantity
+* still outside its band inside that window has not settled in the record,
+* which stops the bench: it reads settling up to 9 us after the ramp, under
+* the 20 us limit, so a later start-up fails the row.
 linearize
-let tail = 1000
+let tail = 500
 let settle = 0
 let ib_error = 0
 foreach sig v(vcm) v(cm1) v(cm2) i(vsf0) i(vsb0) i(v.xd_f1.vsense) i(v.xd_f2.vsense) i(v.xd_f3.vsense) i(v.xd_b1.vsense) i(v.xd_b2.vsense) i(v.xd_b3.vsense)
@@ -135,7 +138,7 @@ end
 * below 5 mV may go either way.
 let wrong = 0
 let k = 50
-while k lt 200
+while k lt 120
   let int2 = v(xch.xbe.outp)[20*k+1] - v(xch.xbe.outn)[20*k+1]
   let high = v(bit)[20*k+6] gt 0.9
   if abs(int2) gt 5e-3
@@ -146,6 +149,10 @@ while k lt 200
   let k = k + 1
 end
 
+if settle > 19e-6
+  echo "error: a watched quantity is outside its 1 percent band after 19 us, so start-up is not over in the record"
+  quit 1
+end
 let settle_us = (settle - 10e-6)*1e6
 let vcm_final = mean(v(vcm)[length(v(vcm))-tail, length(v(vcm))-1])
 let vcm_error_mv = 1000*abs(vcm_final - 0.5)

@@ -184,7 +184,7 @@ mean fundamental of 16 bit-true ideal runs on the same samples. Against the
 linear response of the reconstruction the same record reads 0.92 %FS, of
 which the ideal loop itself accounts for 0.7 to 0.8 %FS, because the
 quantizer's effective gain moves the signal transfer away from two clocks of
-delay at 100 kHz. Each DC record averages 12 outputs (three Hadamard
+delay at 100 kHz. Each DC record averages 8 outputs (two Hadamard
 periods) after the fill of 17 outputs, and the channel error holds each
 channel's words against that channel's exact response to the input.
 In the mismatch samples each comparator decides against its own offset, so

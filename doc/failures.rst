@@ -333,6 +333,48 @@ block, in the order they were met.
    than for cores, so CPU seconds under load do not fall with the timepoint
    count alone.
 
+4.17 Charge tolerance and the latch regeneration
+   The truncation-error control holds every small gate and junction charge
+   to 10 fC (chgtol). Raised to 100 fC, a 20-clock converter run at tt
+   took 5845 timepoints against 8344 and 186 CPU seconds against 253, and
+   whole DC points at +FS/4 went from 306 to 177 timepoints a clock at tt
+   (1015 CPU seconds against 1788 in CI), with all 596 decisions right at
+   tt, ss_cold and ss_hot. At ff_cold the same setting put 33 decisions
+   against INT2 inputs of up to 29 mV, at 300 fC decisions went wrong at
+   tt (23) and ss_hot (6), also with breakpoints every 100 ps, at 1 pC the
+   Icarus shim reported a time reversal, and in the one-channel start-up
+   bench 100 fC put 2 decisions wrong at tt. Trap damping (xmu 0.4 and
+   0.3) did not help at ff_cold. A regenerating latch is an unstable mode,
+   and once a step is longer than about twice its time constant the
+   trapezoidal rule flips its sign every step, so the latch lands on
+   either side. With its charges out of the error control nothing keeps
+   the step short once the strobe breakpoints let it grow. The charge
+   tolerance stays at its default, and breakpoints every 300 ps or 400 ps
+   in the strobe window lost decisions as well at 100 fC. At ff_cold the
+   runs need about 5.3 Newton iterations a timepoint against 4.0 at tt;
+   abstol 1e-10 with vntol 10 uV, a 2 ns step limit, reltol 5e-4, xtrtol 4
+   and gmin 1e-10 each moved the iteration count of a 20-clock run there
+   by 6% or less, and the newtrunc option changed nothing. An expanded
+   listing of the tt converter holds 4663 model cards for 1185
+   transistors, so ngspice keeps about four bins a transistor, and the
+   device load takes 151 of the 220 analysis seconds of a 20-clock run.
+
+4.18 Switch sweep under KLU
+   With the KLU solver and 21 sweep points the switch bench read 293 to
+   336 ohm for five back-end switch groups at ff_cold, against 258 to
+   295 ohm in the 101-point sweep, all at one sweep point (0.3), where
+   the floating capacitor nodes of the copies settled elsewhere. With
+   the default solver the 21 points read the same figures as the 101
+   points at ff_cold in 94 CPU seconds against 492 s in CI, so the bench keeps
+   the default solver.
+
+4.19 Sampling bench step limit
+   The sampling bench ran with a 0.5 ns step limit over 260 clocks. With
+   5 ns it read -78.21 dBc at ss_hot, as in CI, in 447 CPU seconds
+   against 761 s in CI (both with eight or more runs on the machine).
+   reltol 1e-4 in place of 1e-5 moved the figure by 0.45 dB, and a 300 fC
+   charge tolerance by 2.2 dB, so neither is taken.
+
 5. Mismatch
 ===========
 
@@ -402,3 +444,16 @@ block, in the order they were met.
    gave 252 devices and an extracted sampling run of about 14 CPU minutes.
    Fingers of 12.5 to 25 um, each with its second tap, bring it to 152
    devices.
+
+6.7 Extracted fingers in every converter run
+   The 152 extracted fingers of each front end made up a third of the 1185
+   transistors of a whole-converter run, where the schematic has 64.
+   layout/merge_fingers.py now merges the parallel fingers of Magic's
+   extraction (same model, gate, bulk, length, finger width and net pair)
+   into 74 devices with nf fingers and summed drain and source areas, and
+   that netlist is the front end of every bench. BSIM4 bins and sizes such
+   a device by w/nf: four 25 um fingers and one 100 um device of nf 4 read
+   the same gm and Cgg to five digits at tt. The settling figures at the
+   four corners read the same as before (50.20 to 64.46 ns), and a
+   20-clock converter run at tt took 150 CPU seconds against 192 s, at 8322
+   and 8344 timepoints, run side by side.

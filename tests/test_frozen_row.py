@@ -12,7 +12,7 @@ from model.loop import modulate
 from model.measure import dc_error
 
 MODE = MODES[0]
-CYCLES = 149               # the converter's DC record, 160 clocks less 11 of lead
+CYCLES = 129               # the converter's DC record, 140 clocks less 11 of lead
 WORD_GAIN = sum(MODE.taps) / 2 ** 16
 
 

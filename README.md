@@ -100,7 +100,7 @@ The table below lists the folders.
 | Folder | Contents |
 |---|---|
 | circuit/ | hand-written SPICE: leaf cells front_end, back_end, clock_gen, bias_tree, and the levels channel and mekquadsigma |
-| layout/ | gdstk script of the drawn front end and its picture script |
+| layout/ | gdstk script of the drawn front end, its picture script, and the merge of parallel fingers in its extraction |
 | rtl/ | hadamard_gen.sv, co-simulated in ngspice through d_cosim |
 | model/ | bit-true reconstruction, ideal loop, bitstream reader, measurements, describing-function theory |
 | bench/ | ngspice decks and the converter command bench |
