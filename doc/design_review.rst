@@ -151,7 +151,11 @@ covers it. A row whose test is not built yet says so.
        checked against INT2, and the frozen-driver fault no longer reruns a
        converter point. Device bypass on the whole-converter benches cut a
        DC point at tt from 1595 to 1231 CPU seconds at the same iterations.
-       A looser reltol gave fewer timepoints but more iterations.
+       A looser reltol gave fewer timepoints but more iterations, and a
+       looser charge tolerance lost decisions. Every bench simulates the
+       front end's extraction with its parallel fingers merged (74 devices
+       against 152), which took a 20-clock converter run at tt from 192 to
+       150 CPU seconds, and DC records are 140 clocks, the sine 200.
      - The converter bench prints ``timepoints_per_clock`` (297 at tt, 295
        to 333 at the other corners, schematic) and ``decisions_checked``.
        The CI time is recorded in the README.
