@@ -156,20 +156,20 @@ code.
 ==============
 
 The figures below come from the CI run of ``make check`` on a clean clone of
-commit 4c4247c (signoff 1.6c). Converter figures are from whole-converter
+commit aea00c2 (signoff 1.6c). Converter figures are from whole-converter
 transients on transistors with the Hadamard generator co-simulated. The
 front end is simulated from the capacitance-only extraction of its layout,
-and the other blocks from their SPICE schematics with junction areas and
+with its parallel fingers merged, and the other blocks from their SPICE schematics with junction areas and
 estimated wire loads.
 
 =========================================  ==========  ==========  ==============  ==========================
 Parameter                                  Limit       Worst       Corner          Source
 =========================================  ==========  ==========  ==============  ==========================
-DC error, OSR 5, inputs 0 and +-FS/4       1 %FS       0.161 %FS   ss_hot          transistors, extracted FE
-Channel mean error, +FS/4                  1 %FS       0.063 %FS   ff_cold         transistors, extracted FE
-DC error, +FS/4, two mismatch samples      1 %FS       0.159 %FS   ss_hot          transistors, extracted FE
-Channel error, two mismatch samples        1 %FS       0.101 %FS   ss_hot          transistors, extracted FE
-Sine fundamental error, 100 kHz, -6 dBFS   1 %FS       0.199 %FS     tt              transistors, extracted FE
+DC error, OSR 5, inputs 0 and +-FS/4       1 %FS       0.144 %FS   ss_hot          transistors, extracted FE
+Channel mean error, +FS/4                  1 %FS       0.081 %FS   ss_hot          transistors, extracted FE
+DC error, +FS/4, two mismatch samples      1 %FS       0.089 %FS   ss_hot          transistors, extracted FE
+Channel error, two mismatch samples        1 %FS       0.110 %FS   ss_hot          transistors, extracted FE
+Sine fundamental error, 100 kHz, -6 dBFS   1 %FS       0.462 %FS     tt              transistors, extracted FE
 Supply power, OSR 5, 1.8 V, 27 C           5 mW        2.57 mW     tt              transistors, extracted FE
 SNDR, OSR 15, 20 kHz                       60 dB       not built   all             model
 SNDR, OSR 5, 100 kHz                       38 dB       not built   all             model
@@ -180,15 +180,18 @@ Ideal model against theory                 1 dB        1.56 dB     none         
 =========================================  ==========  ==========  ==============  ==========================
 
 The sine figure is the vector error of the fitted fundamental against the
-mean fundamental of 16 bit-true ideal runs on the same samples. Against the
-linear response of the reconstruction the same record reads 0.92 %FS, of
-which the ideal loop itself accounts for 0.7 to 0.8 %FS, because the
+mean fundamental of 16 bit-true ideal runs on the same samples. The record
+is 200 clocks, two periods of 100 kHz (20 outputs) after the fill, so the
+quantization noise of one record, a few tenths of a percent of full scale
+in its fitted fundamental, makes up most of the figure; the 300-clock
+record of the CI run on 4c4247c read 0.199 %FS. Against the linear response
+of the reconstruction the 200-clock record reads 0.45 %FS, because the
 quantizer's effective gain moves the signal transfer away from two clocks of
 delay at 100 kHz. Each DC record averages 8 outputs (two Hadamard
 periods) after the fill of 17 outputs, and the channel error holds each
 channel's words against that channel's exact response to the input.
 In the mismatch samples each comparator decides against its own offset, so
-the decision check there fits one threshold a channel (15.1 and 32.2 mV of
+the decision check there fits one threshold a channel (12.4 and 19.9 mV of
 INT2 at most in the two samples) and counts every decision against it.
 
 7. Block figures by corner
@@ -203,23 +206,23 @@ res and cap low).
 =====================================  ========  =======  =======  =======  =======
 Figure                                 Limit     tt       ss_cold  ss_hot   ff_cold
 =====================================  ========  =======  =======  =======  =======
-INT1 settling (ns)                     <= 80     54.7     64.5     50.2     53.1
-Sampling network THD (dBc)             <= -72    -88.7    -83.1    -78.2    -93.9
-DC error, worst of three inputs (%FS)  <= 1      0.124    0.104    0.161    0.098
-Channel mean error, +FS/4 (%FS)        <= 1      0.013    0.042    0.058    0.063
-Phase margin INT1 (deg)                >= 60     75.8     77.2     76.7     72.7
+INT1 settling (ns)                     <= 80     55.0     64.8     50.3     53.0
+Sampling network THD (dBc)             <= -72    -88.6    -83.1    -78.2    -94.0
+DC error, worst of three inputs (%FS)  <= 1      0.115    0.077    0.144    0.118
+Channel mean error, +FS/4 (%FS)        <= 1      0.062    0.062    0.081    0.052
+Phase margin INT1 (deg)                >= 60     75.8     77.1     76.7     72.6
 Phase margin INT2 (deg)                >= 60     84.0     85.8     84.5     82.7
-Phase margin CM1 (deg)                 >= 45     77.5     76.9     77.3     75.5
+Phase margin CM1 (deg)                 >= 45     77.5     76.8     77.3     75.5
 Phase margin CM2 (deg)                 >= 45     77.7     79.5     78.9     75.5
-Start-up (us)                          <= 20     1.42     2.82     1.63     1.01
+Start-up (us)                          <= 20     1.41     2.82     1.62     1.01
 Start-up wrong decisions               0         0        0        0        0
 Switch on-resistance (ohm)             <= 1000   489      827      819      473
-OTA1 gain, 0.30 to 0.70 V (dB)         >= 60     82.2     80.4     75.7     84.8
+OTA1 gain, 0.30 to 0.70 V (dB)         >= 60     82.2     80.4     75.6     84.8
 OTA2 gain, 0.30 to 0.70 V (dB)         >= 60     87.0     89.2     82.1     89.8
 Nonoverlap gap (ns)                    >= 2      3.72     4.35     5.17     2.67
 Comparator decision, 10 uV (ns)        <= 10     0.90     2.05     1.14     0.68
 VCM error (mV)                         <= 30     2.8      13.9     11.7     14.3
-Bias output error (%)                  <= 1      0.054    0.165    0.044    0.054
+Bias output error (%)                  <= 1      0.053    0.165    0.044    0.054
 Hadamard rows, wrong elements          0         0        0        0        0
 =====================================  ========  =======  =======  =======  =======
 
@@ -249,7 +252,8 @@ Size                              379 um x 283 um (107,325 um2)
 DRC, KLayout deck and Magic       0 errors
 LVS, netgen                       circuits match uniquely
 Extracted wiring capacitance      3873 fF
-Extracted devices                 152 transistors (one a finger), 104 MIM units
+Extracted devices                 152 transistors (one a finger), 104 MIM units;
+                                  74 transistors after the finger merge
 ================================  ==============================================
 
 Magic adds 23 fF to 26 fF between the plates of each MIM unit beside the
@@ -269,7 +273,7 @@ Item                           State
 Model rows (SNDR, SFDR)        model bench not built, mismatch samples come with it
 Model against transistors      comes with the model bench
 Ideal model against theory     1.56 dB against 1 dB after three recorded attempts
-Chopped OTA1 residual offset   -124 to +435 uV (six samples, extracted) against +-90 uV
+Chopped OTA1 residual offset   -68 to +402 uV (six samples, extracted) against +-90 uV
 Reconstruction RTL             rtl/reconstruct.sv, its cocotb bench and the flow not built
 Overload recovery              28 outputs against 20, 17 of them the reconstruction filter's span
 Planted faults                 the model and logic faults come with their parts

@@ -453,7 +453,8 @@ block, in the order they were met.
    into 74 devices with nf fingers and summed drain and source areas, and
    that netlist is the front end of every bench. BSIM4 bins and sizes such
    a device by w/nf: four 25 um fingers and one 100 um device of nf 4 read
-   the same gm and Cgg to five digits at tt. The settling figures at the
-   four corners read the same as before (50.20 to 64.46 ns), and a
-   20-clock converter run at tt took 150 CPU seconds against 192 s, at 8322
-   and 8344 timepoints, run side by side.
+   the same gm and Cgg to five digits at tt. Settling reads 55.02, 64.75,
+   50.29 and 53.03 ns at tt, ss_cold, ss_hot and ff_cold against 54.68,
+   64.46, 50.20 and 53.06 ns finger by finger, and a 20-clock converter run
+   at tt took 150 CPU seconds against 192 s, at 8322 and 8344 timepoints,
+   run side by side.

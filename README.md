@@ -19,32 +19,33 @@ metering and 1 MS/s at OSR 5 for the control loop, from 1.71 V to 1.89 V and
 ## Results
 
 The figures below come from `make check` in CI on a clean clone of commit
-4c4247c (signoff 1.6c, four corners). The front end is the drawn layout,
-simulated from its capacitance-only extraction in every bench that uses it,
-the whole-converter runs included. The other blocks are SPICE schematics with
+aea00c2 (signoff 1.6c, four corners). The front end is the drawn layout,
+simulated from its capacitance-only extraction, with the parallel fingers of
+each device merged into one, in every bench that uses it, the
+whole-converter runs included. The other blocks are SPICE schematics with
 junction areas and estimated wire loads. The converter rows ran the whole
 converter on transistors with the Hadamard generator co-simulated in Icarus
 through d_cosim. The model rows are not built yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DC error, OSR 5, 0 and +-FS/4 | <= 1 %FS | 0.161 %FS | ss_hot, +FS/4 | transistors, extracted front end |
-| Worst channel's own mean error, +FS/4 | <= 1 %FS | 0.063 %FS | ff_cold | transistors, extracted front end |
-| Sine fundamental, OSR 5, 100 kHz, -6 dBFS | <= 1 %FS | 0.199 %FS | tt | transistors, extracted front end |
+| DC error, OSR 5, 0 and +-FS/4 | <= 1 %FS | 0.144 %FS | ss_hot, +FS/4 | transistors, extracted front end |
+| Worst channel's own mean error, +FS/4 | <= 1 %FS | 0.081 %FS | ss_hot | transistors, extracted front end |
+| Sine fundamental, OSR 5, 100 kHz, -6 dBFS, 200 clocks | <= 1 %FS | 0.462 %FS | tt | transistors, extracted front end |
 | Supply power, OSR 5 | <= 5 mW | 2.57 mW | tt | transistors, extracted front end |
-| DC and channel error, +FS/4, two mismatch samples | <= 1 %FS | 0.159, 0.101 %FS | ss_hot | transistors, extracted front end |
-| INT1 settling, 0.1% of a full DAC step | <= 80 ns | 64.5 ns | ss_cold | extracted |
+| DC and channel error, +FS/4, two mismatch samples | <= 1 %FS | 0.089, 0.110 %FS | ss_hot | transistors, extracted front end |
+| INT1 settling, 0.1% of a full DAC step | <= 80 ns | 64.8 ns | ss_cold | extracted |
 | Sampling network THD, 20 kHz | <= -72 dBc | -78.2 dBc | ss_hot | extracted |
 | Sampling network THD, three mismatch samples | <= -72 dBc | -83.0 dBc | ss_cold | extracted |
-| Phase margin INT1, INT2 | >= 60 deg | 72.7, 82.7 deg | ff_cold | extracted front end, schematic back end |
+| Phase margin INT1, INT2 | >= 60 deg | 72.6, 82.7 deg | ff_cold | extracted front end, schematic back end |
 | Phase margin CM1, CM2 | >= 45 deg | 75.5, 75.5 deg | ff_cold | extracted front end, schematic back end |
 | Start-up after the supply ramp | <= 20 us | 2.82 us | ss_cold | extracted front end |
 | Signal switch on-resistance | <= 1000 ohm | 827 ohm | ss_cold | schematic |
-| OTA1, OTA2 gain over 0.30 to 0.70 V | >= 60 dB | 75.7, 82.1 dB | ss_hot | extracted front end, schematic |
+| OTA1, OTA2 gain over 0.30 to 0.70 V | >= 60 dB | 75.6, 82.1 dB | ss_hot | extracted front end, schematic |
 | Nonoverlap gap | >= 2 ns | 2.67 ns | ff_cold | schematic |
 | Comparator decision, 10 uV | <= 10 ns | 2.05 ns | ss_cold | schematic |
 | Comparator offset, mean +-3 sigma of six samples | <= 50 mV | -19.4 to +39.4 mV | ss_hot | schematic |
-| Chopped OTA1 residual offset, six samples | <= 90 uV | -124 to +435 uV (missed) | ff_cold | extracted |
+| Chopped OTA1 residual offset, six samples | <= 90 uV | -68 to +402 uV (missed) | ff_cold | extracted |
 | VCM against 0.50 V | <= 30 mV | 14.3 mV | ff_cold | schematic |
 | Bias outputs against 10 uA | <= 1 % | 0.165 % | ss_cold | schematic |
 | Co-simulated Hadamard rows, wrong elements | 0 | 0 | every corner | co-simulation, extracted front end |
@@ -111,28 +112,34 @@ The table below lists the folders.
 ## Run time
 
 The converter bench runs at trtol 7 with breakpoints only around each strobe
-and through the supply ramp, with device bypass on, at 302 to 345 timepoints
-a clock (545 at trtol 2 before). In the CI run on a clean clone of commit
-4c4247c, with eight runs sharing the machine, a DC point cost 1680 to 2684
-CPU seconds and the 300-clock sine 3168 s. CI took 128.2 minutes on
-8 cores here, far over the 45 aimed at, and the time stands in `signoff/pending` as
-ci_time. The spec check took 110 minutes, because the sine and the two
-mismatch converter runs start only after the twelve DC points, and the
-fault rerun 18 minutes. The converter runs slow each other down (Design
-failures, section 4.16), so CPU seconds under load are well above those of
-a run alone. pytest passed 105 cases, `signoff/front_end.toml` ended in
+and through the supply ramp, with device bypass on, at 305 to 347 timepoints
+a clock (545 at trtol 2 before). Every bench simulates the front end's
+extraction with the parallel fingers of each device merged into one (74
+transistors against 152), which took a 20-clock converter run at tt from
+192 to 150 CPU seconds (Design failures, section 6.7). In the CI run on a
+clean clone of commit aea00c2, with eight runs sharing the machine, CI took
+80.6 minutes on 8 cores here, against 128.2 minutes on 4c4247c and still
+over the 45 aimed at, so the time stands in `signoff/pending` as ci_time.
+The spec check took 66.0 minutes and the fault rerun of the Hadamard bench
+14.5 minutes. The last locked converter points (ff_cold) and the sine start
+only after eight DC points end, about 21 minutes in, and end at 52 minutes;
+the two seeded converter runs started at 51 minutes, and the next commit
+(b731c52) lists them, and the Hadamard bench, first among the project's
+own rows. pytest passed 112 cases, `signoff/front_end.toml` ended in
 SIGNOFF PASS and `signoff/mekquadsigma.toml` in SIGNOFF OPEN, every failed
-item being on the pending list. The
-table gives the CPU seconds of one run of each bench in that CI run, except
-where a row names another run.
+item being on the pending list. The table gives the seconds of one run of
+each bench in that CI run: ngspice CPU seconds as the converter bench
+prints them, and for the other benches the wall time of the run read from
+its run folder, one ngspice thread each.
 
-| Bench | Runs in CI | CPU seconds per run |
+| Bench | Runs in CI | Seconds per run |
 |---|---|---|
-| converter, DC point (160 clocks) | 14 | 1680 to 2684 |
-| converter, sine (300 clocks) | 1 | 3168 |
-| hadamard, whole converter (85 clocks) | 4, and 4 under the fault | 884 to 1398 |
-| startup, one channel (40 us) | 4 | 832 at ss_hot, a run of the same bench outside CI |
-| ota1_offset | 6 | about 205 |
-| sampling | 7 | about 294, from the CI run on 2439b4c |
-| switches, otagain1, otagain2 | 12 | 150 to 220 |
-| comparator_offset, comparator, clocks, stability, settling, ideal | 23 | 2 to 35 |
+| converter, DC point (140 clocks) | 12 | 1164 to 1803 |
+| converter, seeded DC point (140 clocks, ss_hot) | 2 | 859 to 872 |
+| converter, sine (200 clocks) | 1 | 1611 |
+| hadamard, whole converter (85 clocks) | 4, and 4 under the fault | 605 to 1012 |
+| startup, one channel (24 us) | 4 | 422 to 580 |
+| sampling (260 clocks of one front end) | 7 | 201 to 227 |
+| ota1_offset | 6 | 53 to 70 |
+| switches, otagain2 (21 sweep points), otagain1 | 12 | 5 to 84 |
+| comparator_offset, comparator, clocks, stability, settling, ideal | 23 | 4 to 31 |
