@@ -44,8 +44,8 @@ SETTLE_CYCLES = 10         # left out of the power average
 # fill of the OSR 5 reconstruction. The DC figure is then mostly the record's
 # quantization residue: on the ideal loop from random starting states (200
 # records at each DC point) its 95th percentile was at most 0.17 %FS with 8
-# outputs, 0.16 %FS with 12 (160 clocks) and 0.34 to 0.37 %FS with 4. A pytest case
-# holds the +FS/4 point below 0.2 %FS.
+# outputs, 0.16 %FS with 12 (160 clocks) and 0.34 to 0.37 %FS with 4. A
+# pytest case holds the +FS/4 point below 0.2 %FS.
 DC_CLOCKS = 140
 # The sine record fits two periods of 100 kHz (20 outputs) after the fill.
 SINE_CLOCKS = 200

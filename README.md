@@ -61,8 +61,11 @@ pending list in `signoff/pending` says what is still open.
 Two commands do all the set-up on a fresh machine of this kind (Debian with
 ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, the sky130A PDK under
 `$PDK_ROOT` and the `signoff` command on the path). Both install the Python
-packages of `requirements.txt` first and draw the front end into
-`build/layout/front_end.gds`.
+packages of `requirements.txt` first, draw the front end into
+`build/layout/front_end.gds`, extract it with `signoff extract` and merge
+the parallel fingers of each device into
+`build/extracted/front_end_merged.spice`, the netlist that every bench
+simulates.
 
 ```
 make converter    # whole converter on transistors at tt, OSR 5, with its figures
