@@ -446,8 +446,9 @@ block, in the order they were met.
    devices.
 
 6.7 Extracted fingers in every converter run
-   The 152 extracted fingers of each front end made up a third of the 1185
-   transistors of a whole-converter run, where the schematic has 64.
+   The 152 extracted fingers of each front end made up half of the 1185
+   transistors of a whole-converter run, most of them fingers of single
+   wide devices in the schematic.
    layout/merge_fingers.py now merges the parallel fingers of Magic's
    extraction (same model, gate, bulk, length, finger width and net pair)
    into 74 devices with nf fingers and summed drain and source areas, and

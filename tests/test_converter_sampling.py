@@ -1,16 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_converter_sampling.py    per-cycle reading of converter waveforms
 # ---------------------------------------------------------------------------
-import importlib.util
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("converter", ROOT / "bench/converter.py")
-converter = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(converter)
+from conftest import load_script
+
+converter = load_script("bench/converter.py")
 
 VDD = 1.8
 CLOCKS = 30

@@ -1,17 +1,14 @@
 # ---------------------------------------------------------------------------
 # test_converter_steps.py    strobe breakpoints and timepoint count
 # ---------------------------------------------------------------------------
-import importlib.util
 import re
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import load_script
 
-spec = importlib.util.spec_from_file_location("converter", ROOT / "bench/converter.py")
-converter = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(converter)
+converter = load_script("bench/converter.py")
 
 # STB falling in the converter, ns after the CLK rising edge
 STROBE_NS = {"tt": 6.8, "ss_cold": 7.9, "ss_hot": 9.1, "ff_cold": 5.1}

@@ -1,17 +1,14 @@
 # ---------------------------------------------------------------------------
 # test_dc_record.py    quantization residue of the converter's DC record
 # ---------------------------------------------------------------------------
-import importlib.util
 
 import numpy as np
 
-from conftest import ROOT
+from conftest import load_script
 from model import MODES, elements, modulate, reconstruct
 from model.measure import dc_error
 
-spec = importlib.util.spec_from_file_location("converter", ROOT / "bench/converter.py")
-converter = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(converter)
+converter = load_script("bench/converter.py")
 
 MODE = MODES[0]
 

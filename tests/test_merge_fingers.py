@@ -1,17 +1,14 @@
 # ---------------------------------------------------------------------------
 # test_merge_fingers.py    parallel extracted fingers merged into one device
 # ---------------------------------------------------------------------------
-import importlib.util
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 
-spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout/merge_fingers.py")
-merge_fingers = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(merge_fingers)
+merge_fingers = load_script("layout/merge_fingers.py")
 
 CASE = ROOT / "tests/cases/fingers.spice"
 
