@@ -7,7 +7,7 @@ SIGNOFF := signoff/mekquadsigma.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl test converter overload signoff check clean
+.PHONY: all deps rtl test converter overload power flow signoff check clean
 
 all: rtl
 
@@ -61,6 +61,15 @@ converter: deps rtl layout
 # outside CI: a +3 dBFS burst on transistors at tt, about 25 CPU minutes
 overload: deps rtl
 	$(PYTHON) bench/overload.py
+
+# outside CI: supply power of each block at tt, about 7 CPU minutes
+power: deps rtl layout
+	$(PYTHON) bench/power_blocks.py
+
+# outside CI: the stock OpenROAD flow on the reconstruction logic, which has
+# not yet finished its detailed routing within 40 minutes
+flow: deps
+	$(PYTHON) flow/run_flow.py
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests

@@ -24,7 +24,9 @@ sys.path.insert(0, str(ROOT))
 
 from model import (BitstreamError, mode_for, read_bitstream, reconstruct,  # noqa: E402
                    write_bitstream)
+from model.agreement import model_gap  # noqa: E402
 from model.measure import dc_error, ideal_fundamental, sine_error  # noqa: E402
+from model.spice import BenchError, SpiceError, setting  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Bench timing
@@ -136,17 +138,6 @@ def breakpoint_source(times):
         lines.append("+ " + " ".join(corners[index:index + 8]))
     lines[-1] += ")"
     return lines + [f"Rbreak breaks 0 {R_BREAK:g}"]
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def setting(name, default=None):
-    value = os.environ.get(f"SIGNOFF_{name}", default)
-    if value is None:
-        raise BenchError(f"SIGNOFF_{name} is not set")
-    return value
 
 
 # ---------------------------------------------------------------------------
@@ -408,6 +399,12 @@ def main():
             print(f"channel{channel}_error_pct_fs = {error:.6g}")
         print(f"mean_fs = {dc.mean_fs:.6g}")
         print(f"outputs_averaged = {dc.outputs}")
+
+        # the model at this corner, from its own DC block runs
+        gap = model_gap(folder / "model", setting("HEADER"), setting("NETLIST"), vdd, vin, int(osr == 15), dc.mean_fs)
+        print(f"model_gap_pct_fs = {gap.gap_pct_fs:.6g}")
+        print(f"model_dc_error_pct_fs = {gap.model_error_pct_fs:.6g}")
+        print(f"model_spice_cpu_s = {gap.cpu_seconds:.1f}")
     else:
         # The bit-true ideal loop on the same samples is the reference, since
         # the linear response leaves out the 1-bit quantizer's own gain.
@@ -430,6 +427,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, BitstreamError, ValueError) as error:
+    except (BenchError, BitstreamError, SpiceError, ValueError) as error:
         print(f"converter: {error}", file=sys.stderr)
         sys.exit(1)

@@ -70,19 +70,28 @@ xadc vdd 0 vinp vinn vrefp vrefn ibias clk lclk hd0 hd1 hd2 hd3 chd bit0 bit1 bi
 * ---------------------------------------------------------------------------
 * Row check
 * ---------------------------------------------------------------------------
-* The comparator decisions do not matter here, but reltol stays at the
-* converter's 1e-3. At 5e-3 ngspice rejected steps after the co-simulated
-* generator had moved on and the Icarus shim voided the run with a time
-* reversal error, and at 2e-3 the ff_cold run took 14% more CPU. Device
-* bypass is on, as in the converter.
+* The comparator decisions do not matter here, so below 1.85 V the charge
+* tolerance is ten times the default, which took the tt run from 22,517 to
+* 12,067 timepoints (12,813 and 12,893 at ss_cold and ss_hot, every element
+* right). At ff_cold (1.89 V) the same setting raised the Newton iterations
+* from 6 to 10 a timepoint and cost 23% more CPU on 20 clocks, so it keeps
+* the default there. At a hundred times, ngspice rejected steps after the
+* co-simulated generator had moved on and the Icarus shim voided the run
+* with a time reversal error, as it did at reltol 5e-3. reltol stays at the
+* converter's 1e-3, since 2e-3 took 14% more CPU at ff_cold. Device bypass
+* is on, as in the converter.
 *
 * The gate levels are read where phase 1 starts (P1 rising) and where the
 * sample is taken (P1D falling) in every cycle, and an element counts as
 * right only when H and HB both sit within a tenth of their rails. The
 * chopper phase is read mid phase 1 and at the sample.
 .options klu reltol=1e-3 bypass=1
+.csparam supply = {vdd}
 .control
 set num_threads=1
+if supply lt 1.85
+  option chgtol=1e-13
+end
 set xtrtol=7
 save v(vdd) v(xadc.p1) v(xadc.p1d)
 + v(xadc.xch0.h) v(xadc.xch1.h) v(xadc.xch2.h) v(xadc.xch3.h)

@@ -26,7 +26,7 @@ One 5 MHz clock serves both modes, chosen by OSR_SEL. OSR 15 gives
 =======================
 
 The converter is specified over the conditions below. The four sign-off
-corners combine them as given in section 7.
+corners combine them as given in section 10.
 
 ================================  ===========================  =======
 Parameter                         Value                        Unit
@@ -77,19 +77,8 @@ b2 = 2 a1 a2 = 1/11. A 1-bit loop is scale invariant, so the bitstream is that
 of the classic 1/2 loop while each integrator side stays within 0.50 +- 0.20 V.
 A sampled input reaches the bit that carries it two clocks later.
 
-Because Cs1 carries both the input and the DAC, each channel sees a square
-wave that steps by twice the input, so the loop is stable only up to about
--4.5 dBFS, the figure of the plan's review. Above that the integrators clip
-at their rails. The model test of a +3 dBFS burst (pytest, ideal blocks)
-requires normal outputs again 20 output samples after the burst at both
-OSR settings. The transistor run (``make overload``, tt, OSR 5, schematic,
-a 100 kHz sine at -6 dBFS with a +3 dBFS burst of 20 outputs) comes back
-within 1% FS of the ideal loop's response 28 outputs after the burst, read
-on the mean over one Hadamard period. Of these, 17 are the reconstruction
-filter's span, and INT2 is back inside its range after 13 outputs. INT2
-peaked at 1.073 V differential during the burst, and all 1300 decisions
-followed INT2. The 20-output recovery counted from the end of the burst is
-therefore not met, and stands in the open items.
+The stable input range and the recovery from overload are given in
+section 9.
 
 OTA1 (about 190 uA) and OTA2 (about 120 uA with its bias) are folded cascodes
 with PMOS input pairs and gain-boosted NMOS cascodes, with switched-capacitor
@@ -128,16 +117,18 @@ phase 1.
 Each channel has three integrators at fclk, decimation by OSR and three combs
 of differential delay M, then an equalizer at the output rate. The channel
 word is scaled to full-scale units before its offset word is subtracted, so
-one word serves both modes. The table gives the choice per mode and its
-ideal SNDR at the row frequency, from ``python3 -m model.ideal`` (model,
-ideal blocks, one 8192-output record).
+one word serves both modes. The table gives the choice per mode, the band
+that the equalizer was designed to flatten (section 6 gives the bands
+measured on the result), and the ideal SNDR at the row frequency as the
+worst and the mean of four records at seeded tone phases, from
+``python3 -m model.ideal`` (model, ideal blocks, 8192 outputs a record).
 
-=========  =====  =====  ==============  =====================  ======  ==========
-Mode       OSR    M      Equalizer taps  Flat to                Fill    Ideal SNDR
-=========  =====  =====  ==============  =====================  ======  ==========
-Control    5      3      9               125 kHz                17      38.79 dB
-Metering   15     4      15              25 kHz, unity above    26      66.35 dB
-=========  =====  =====  ==============  =====================  ======  ==========
+=========  =====  =====  ==============  =====================  ======  ===============
+Mode       OSR    M      Equalizer taps  Design band            Fill    Ideal SNDR
+=========  =====  =====  ==============  =====================  ======  ===============
+Control    5      3      9               125 kHz                17      37.54, 38.93 dB
+Metering   15     4      15              25 kHz, unity above    26      65.74, 65.91 dB
+=========  =====  =====  ==============  =====================  ======  ===============
 
 The output word formats are given in the following table.
 
@@ -152,7 +143,49 @@ DOUT               20     sum saturated to [-2^19, 2^19 - 1], LSB 2^-19 V
 A positive overload therefore reads 524287 and never wraps to a negative
 code.
 
-6. Performance
+6. Bandwidth and latency
+========================
+
+With each modulator taken as a plain two-clock delay, the path from the
+input samples to DOUT is a linear filter once the four channels are
+demodulated and summed, because the Hadamard columns are orthogonal. Its
+gain and delay therefore follow from the exact signal response of the
+reference model, which holds every tap, gain word and alignment of the
+reconstruction. The table below comes from
+``python3 -m model.response`` (model, ideal blocks, quantizer gain left
+out), with the sinc-cubed decimator of each mode alone for comparison. The
+flat band is the highest frequency up to which the gain stays within
++-0.5 dB of its DC value, and the -3 dB band is the first frequency at which
+it falls to 1/sqrt(2) of it.
+
+========  ==================  =========  =======  =================  ================
+Mode      Filter              Flat band  -3 dB    Group delay        Half-step delay
+                              (kHz)      (kHz)    (clocks, us)       (clocks, us)
+========  ==================  =========  =======  =================  ================
+OSR 5     reconstruction      168.8      412.5    43.03, 8.61        43, 8.60
+OSR 5     sinc-cubed alone    36.0       87.5     23.00, 4.60        23, 4.60
+OSR 15    reconstruction      22.9       31.3     194.89, 38.98      195, 39.00
+OSR 15    sinc-cubed alone    9.0        21.8     90.50, 18.10       90, 18.00
+========  ==================  =========  =======  =================  ================
+
+Latency is counted from the sampling instant of an input (phase 1 of its
+cycle) to the clock at which the output that carries it is formed, with the
+two-clock loop delay included. The group delay is taken at DC. The
+half-step delay is the first lag at which the response to an input step
+reaches half of its final value. An output is formed every OSR clocks, so a
+step shows at the first output at least that many clocks after it, which
+can be up to OSR - 1 clocks later. The register stages of the
+reconstruction logic add to both figures and are not included.
+
+At OSR 5 the equalizer widens the flat band from 36 kHz to 169 kHz and
+roughly doubles the latency, to the delay of its centre tap (43 clocks).
+At OSR 15 the gain rises to +0.44 dB near 13 kHz, is 1.0 dB down at 25 kHz
+and reaches -3 dB at 31.3 kHz. Above that band the OSR 15 response is not
+monotonic. It dips to -5.7 dB at 42 kHz and is back within 1 dB of its DC
+value from 62 kHz to 104 kHz, so content there must be removed ahead of the
+converter when the metering band is used alone.
+
+7. Performance
 ==============
 
 The figures below come from the CI run of ``make check`` on a clean clone of
@@ -194,8 +227,85 @@ In the mismatch samples each comparator decides against its own offset, so
 the decision check there fits one threshold a channel (12.4 and 19.9 mV of
 INT2 at most in the two samples) and counts every decision against it.
 
-7. Block figures by corner
-==========================
+8. Power by block
+=================
+
+The supply power is split by block with ``python3 bench/power_blocks.py``,
+which runs outside CI. It runs the converter deck at tt (1.80 V, 27 C), OSR
+5 and a DC input of 0, with a bench copy of the top level in which every
+block draws from its own supply net through a 0 V ammeter. The copy must
+match ``circuit/channel.sp`` and ``circuit/mekquadsigma.sp`` in every
+instance and wire load, and the run stops when it does not. The average
+runs over one Hadamard period (20 clocks) from the same start as the
+converter bench's power row, 10 clocks after the generator leaves reset.
+The run fails when the blocks differ from the bench supply by more than
+0.2%, or when the total is more than 3% from the converter bench's
+2.57 mW.
+
+The figures below come from one run of it (41 clocks, 386 CPU seconds on
+one thread with other runs sharing the machine), with the front end
+simulated from its capacitance-only extraction and the other blocks from
+their schematics. The bias current IBIAS (18 uW) is counted with bias_tree,
+and the chopper and Hadamard drivers of each channel are counted apart from
+its front end.
+
+=========================  ==========  ==========  ==========  ==========  ==========
+Block (uW)                 Channel 0   Channel 1   Channel 2   Channel 3   Total
+=========================  ==========  ==========  ==========  ==========  ==========
+bias_tree                                                                  63.7
+clock_gen                                                                  38.4
+Front end                  395.7       395.7       395.7       395.7       1582.9
+Back end                   214.0       214.0       214.0       214.0       856.0
+Channel drivers            1.4         1.8         1.6         1.6         6.2
+Supply total                                                               2547.3
+References VREFP, VREFN                                                    23.4
+Total                                                                      2570.7
+=========================  ==========  ==========  ==========  ==========  ==========
+
+The front ends take 62% of the power. Each draws 220 uA, with the boosters
+and common-mode feedback of OTA1 included, against the 200 uA planned for
+OTA1. Each back end draws 119 uA, the 120 uA planned for OTA2, the
+comparator and the switches. The drivers differ by channel because the
+Hadamard rows change element at different rates, and row 0 never changes.
+
+9. Input range and overload
+===========================
+
+Because Cs1 carries both the input and the DAC charge, each channel sees a
+square wave that steps by twice the input. The loop is therefore stable up
+to about -4.5 dBFS, and inputs up to that level are converted normally.
+Above it the integrators clip at their rails and the output is not valid.
+The converter must return to normal outputs within 20 output samples once
+the input is back inside the stable range.
+
+The model test of a +3 dBFS burst (pytest, ideal blocks) requires normal
+outputs again 20 output samples after the burst at both OSR settings. On
+the loop with block figures of the tt corner and ten noise seeds, the
+mean over one Hadamard period comes back within 1 %FS 17 to 20 outputs
+after the burst, and 34 outputs for one seed (pytest, model). The span of
+the reconstruction filter alone is 17 outputs.
+
+The transistor run ``make overload`` applies a 100 kHz sine at -6 dBFS
+with a +3 dBFS burst of 20 outputs, at tt and OSR 5 on the schematic. Its
+output is held against the mean response of the bit-true ideal loop on the
+same samples, read on the mean over one Hadamard period. The results are
+given in the following table.
+
+=================================================  ====================
+Figure                                             Result
+=================================================  ====================
+Outputs after the burst until within 1 %FS         28 (20 required)
+Of these, span of the reconstruction filter        17
+Outputs after the burst until INT2 is in range     13
+INT2 peak during the burst                         1.073 V differential
+Decisions against INT2, of 1300                    0
+=================================================  ====================
+
+The 20-output recovery counted from the end of the burst is therefore not
+met, and stands in the open items.
+
+10. Block figures by corner
+===========================
 
 Every figure below is from the same CI run, with the front end extracted
 from its layout and the other blocks on their schematics, at the four
@@ -226,8 +336,8 @@ Bias output error (%)                  <= 1      0.053    0.165    0.044    0.05
 Hadamard rows, wrong elements          0         0        0        0        0
 =====================================  ========  =======  =======  =======  =======
 
-8. Layout
-=========
+11. Layout
+==========
 
 One channel's front end (Hadamard gates, sampling and reference switches,
 Cs1, Ci1, OTA1 with its boosters and CMFB) is drawn by
@@ -261,8 +371,8 @@ device itself, which raises Ci1 by 5.3% and Cs1 by 4.6% in the extracted
 netlist. Every bench that uses front_end in the sign-off configuration
 simulates this extracted netlist, the whole-converter runs included.
 
-9. Open items
-=============
+12. Open items
+==============
 
 The rows and parts below are not met or not built yet. Each stands in
 ``signoff/pending`` with its reason.

@@ -84,10 +84,11 @@ covers it. A row whose test is not built yet says so.
      - serious
      - The datasheet states the stable range, the integrators clip at their
        rails, and the converter must recover within 20 output samples.
-     - A model test with a +3 dBFS burst, and the transistor run
-       ``make overload`` (tt, OSR 5, outside CI). The transistor run comes
-       back within 1% FS 28 outputs after the burst, of which 17 are the
-       reconstruction filter's span, so the case stays open.
+     - A model test with a +3 dBFS burst, on the loop with block figures
+       of the tt corner typed into the test, and the transistor run ``make overload`` (tt, OSR 5,
+       outside CI). The transistor run comes back within 1% FS 28 outputs
+       after the burst, of which 17 are the reconstruction filter's span,
+       so the case stays open.
    * - R8
      - Offset words in CIC units mis-scale by 27 times after an OSR change.
      - minor
@@ -177,13 +178,16 @@ covers it. A row whose test is not built yet says so.
      - serious
      - The ideal and model benches report the worst and mean over a fixed
        set of seeded phases, and the budget is held against the worst.
-     - Not built yet. The ideal and model benches that report the worst
-       phase come with the model.
+     - Benches ``ideal`` and ``model``. Both take the same four seeded
+       tone phases. The ideal OSR 5 figure is 37.54 dB at its worst phase
+       (38.93 dB mean), so the row sndr_osr5 stays open at 37.50 dB in one
+       of its 24 model runs, and the theory gap is 2.31 dB at its worst.
    * - R15
      - The datasheet gave no flat band, -3 dB band or latency, which a
        control-loop designer needs.
      - minor
      - The datasheet gives each mode's flat band, -3 dB band and latency in
        clocks and microseconds, from the reference model.
-     - Not built yet. The figures and their pytest case come with the
-       model and the datasheet revision.
+     - ``python3 -m model.response`` and its pytest case, which pins the
+       table of datasheet section 6 and checks the code on responses with
+       known delays and bands.

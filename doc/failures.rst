@@ -375,6 +375,30 @@ block, in the order they were met.
    reltol 1e-4 in place of 1e-5 moved the figure by 0.45 dB, and a 300 fC
    charge tolerance by 2.2 dB, so neither is taken.
 
+4.20 Charge tolerance with dense strobe breakpoints
+   At ff_cold, on 40 clocks at +FS/4, a charge tolerance of 100 fC with
+   breakpoints every 50 ps through the strobe window took 292 timepoints a
+   clock against 393, but 482 CPU seconds against 391 s run side by side,
+   and put 3 of 116 decisions against INT2 inputs of 9 to 12 mV. The
+   converter keeps the default tolerance and 200 ps breakpoints.
+
+4.21 Extracted coupling capacitors
+   Each extracted front end holds 713 capacitors. With every coupling below
+   1 fF lumped to ground on both nets (216 left), or every coupling lumped
+   (62 left), a 20-clock run of the whole converter at tt took 193 and 196
+   CPU seconds against 201 s at the same timepoints, run side by side. The
+   capacitors cost little, and the extraction stays whole.
+
+4.22 Newton iterations at ff_cold
+   On the first 20 clocks of the Hadamard deck, ff at -40 C took 52,374
+   Newton iterations (6.0 a timepoint) against 30,179 at tt, 29,989 for ff
+   at 27 C and 32,484 for tt at -40 C. ff at -40 C and 1.80 V took 52,776,
+   so the fast process at cold sets it, not the supply. Device bypass off
+   (50,697 iterations, 23% more CPU) and a 10 Gohm shunt on every node
+   (52,648) left it as it was. A charge tolerance of 100 fC there raised
+   the count to 10 a timepoint (67,314 at 6,767 timepoints, 23% more CPU),
+   so the Hadamard bench loosens its tolerance below 1.85 V only.
+
 5. Mismatch
 ===========
 
@@ -459,3 +483,110 @@ block, in the order they were met.
    64.46, 50.20 and 53.06 ns finger by finger, and a 20-clock converter run
    at tt took 150 CPU seconds against 192 s, at 8322 and 8344 timepoints,
    run side by side.
+
+7. Model and response
+=====================
+
+7.1 Noise analysis aborted
+   The first .noise deck aborted because its input source had no AC value.
+   The source now carries AC 1.
+
+7.2 Two-point AC sweep
+   An ``ac lin 2`` sweep returned scalar vectors that could not be indexed,
+   and every new ``ac`` drops the vectors of the previous plot. The gain
+   deck runs two one-point analyses and carries the first result in a
+   control variable.
+
+7.3 Offsets read before the start state settled
+   Channel offsets read from clock 2 of the offset deck were up to 28 uV
+   off those read from clock 4, so the reads run from clock 4 to clock 8.
+
+7.4 Offset deck run time
+   The first offset deck (reltol 1e-5, 2 ns step limit) took 68 CPU
+   seconds. At reltol 3e-4 and a 10 ns limit it takes a third of the
+   timepoints, and the four offsets stay within about 4 uV of the first.
+
+7.5 Short OTA2 gain table refused
+   The wave reader asked for at least 10 rows, which refused the 9-point
+   OTA2 table. It asks for 3.
+
+7.6 Overload recovery in the model
+   Moving the DAC ratio from exactly 1/11 to the measured 0.0908 moved the
+   model's recovery after a +3 dBFS burst from 10 to 17 outputs, and one
+   noise seed in ten took 34. The pytest case holds the median and allows
+   at most one seed of ten beyond 20 outputs.
+
+7.7 Half-step delay of the plain OSR 15 decimator
+   Its symmetric 178-tap response reaches exactly one half at lag 90, so
+   rounding chose between 90 and 91. The comparison allows 1e-9.
+
+7.8 Impulse response from the inverse FFT
+   Residue near 1e-17 before the loop delay made the first tap read as lag
+   0. Values below 1e-12 of the peak are set to zero.
+
+7.9 Unclosed subcircuit in the power split
+   A missing ``.ends`` in the bench copy of the top level was read into the
+   next subcircuit without notice. A ``.subckt`` inside an open one now
+   stops the run.
+
+7.10 Model run without mismatch
+   signoff sets an empty seed for a run without samples, which the model
+   bench read as a number and stopped. An empty seed now reads as 0.
+
+7.11 OSR 5 SNDR at its ideal limit
+   Over the 24 runs of the model bench (four corners, six mismatch
+   samples, one ``signoff sim`` of the bench) the OSR 5 SNDR read 37.50 dB
+   at ss_cold, sample 3, and 38.05 to 38.77 dB in every other run. The
+   ideal loop over the same four tone phases reads 37.54 dB at its worst
+   phase, so the row misses on the reconstruction, not on the blocks. A
+   reconstruction beyond sinc-cubed with an equalizer, such as an optimal
+   FIR, is the remaining lever.
+
+8. Reconstruction logic and flow
+================================
+
+8.1 Flat synthesis too slow
+   ABC ran for over 7 minutes on the flat design of about 18,500 cells. The
+   channel is a submodule, synthesised hierarchically and mapped once for
+   its four instances, and synthesis takes 40 s. The slang front end
+   flattened the generate loop, so the flow reads the RTL with Yosys's own
+   front end.
+
+8.2 Signed ports refused by timing analysis
+   OpenSTA did not read the signed port declarations of the synthesised
+   netlist (STA-0171). The ports are unsigned, with signed wires inside.
+
+8.3 Fast-adder mapping
+   The flow's default fast-adder map made ABC take minutes even on the
+   shared section. Booth multipliers with the default adders are used,
+   since a 200 ns clock needs no fast carry.
+
+8.4 Hold repair ran away
+   Hold repair after the clock tree inserted 5,814 buffers and stopped at
+   its buffer limit (RSZ-0060), because the 0.5 ns clock uncertainty was
+   applied to hold as well. The uncertainty now applies to setup only, with
+   a 0.1 ns hold margin.
+
+8.5 Registers with clears
+   Every register with an enable and a synchronous clear became a flop and
+   two or three gates, 24,132 cells in all. Words not yet written are read
+   as zero, and only the integrators are cleared, which gave 16,799 cells.
+
+8.6 General gain multiplier
+   The gain scaling first used a 20 x 29 general multiplier. The OSR 5 gain
+   equals 64 times the OSR 15 gain less 12, so one constant multiplier
+   serves both modes.
+
+8.7 Detailed routing does not finish
+   At 17,553 cells and 56% use the detailed router was in its third pass
+   with 3082 violations (about 2100 of them metal-1 shorts) when the 40
+   minute limit stopped it. Pin access took about 7 minutes in global and
+   again in detailed routing, and each router pass 5 to 10 minutes. The
+   flow runs outside CI until a lower use or a smaller datapath (one
+   full-width equalizer product shared by the channels) lets it route.
+
+8.8 Equalizer on records shorter than its taps
+   The reference raised a numpy broadcast error in the equalizer when a
+   record had fewer outputs than taps (100 clocks at OSR 15). Taps beyond
+   the record are now skipped, and a pytest case holds a short record
+   against the start of a long one.

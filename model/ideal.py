@@ -12,33 +12,53 @@ from .theory import sqnr
 
 AMPLITUDE = 0.5
 OUTPUTS = 8192
-PHASE = 1.1
 ROW_FREQUENCY = {0: 100.0e3, 1: 20.0e3}
+PHASE = 1.1
+
+# Tone phases shared by the ideal and model benches. One record's figure
+# moves by several dB with the phase at OSR 5, so each bench figure is the
+# worst (and mean) over these.
+PHASE_SEED = 14
+PHASES = tuple(np.random.default_rng(PHASE_SEED).uniform(0.0, 2 * np.pi, 4))
 
 
-def tone(osr, frequency, outputs=OUTPUTS):
+def tone(osr, frequency, outputs=OUTPUTS, phase=PHASE):
     clocks = outputs * osr + 2000
-    return AMPLITUDE * np.cos(2 * np.pi * frequency / FCLK * np.arange(clocks) + PHASE)
+    return AMPLITUDE * np.cos(2 * np.pi * frequency / FCLK * np.arange(clocks) + phase)
 
 
-def ideal_sndr(osr_sel):
+def ideal_sndr(osr_sel, phase=PHASE):
     mode = MODES[osr_sel]
     frequency = ROW_FREQUENCY[osr_sel]
-    result = reconstruct(convert(tone(mode.osr, frequency), mode.osr), mode)
+    result = reconstruct(convert(tone(mode.osr, frequency, phase=phase), mode.osr), mode)
     return spectrum(result.volts[result.fill:], mode.output_rate, frequency)
 
 
-def theory_gaps():
-    """Simulated less predicted SQNR for 1, 2 and 4 channels, plain sinc-cubed."""
+def theory_gaps(phases=PHASES):
+    """Simulated and predicted SQNR for 1, 2 and 4 channels, plain sinc-cubed.
+
+    Returns {(osr, order): (simulated figure of each phase, theory)}.
+    """
     gaps = {}
     for osr_sel, frequency in ROW_FREQUENCY.items():
         plain = Mode(MODES[osr_sel].osr, MODES[osr_sel].delay, (2 ** TAP_FRACTION,))
-        x = tone(plain.osr, frequency)
         for order in (1, 2, 4):
-            result = reconstruct(convert(x, plain.osr, order=order), plain)
-            measured = spectrum(result.volts[result.fill:], plain.output_rate, frequency).sndr_db
+            measured = []
+            for phase in phases:
+                x = tone(plain.osr, frequency, phase=phase)
+                result = reconstruct(convert(x, plain.osr, order=order), plain)
+                measured.append(spectrum(result.volts[result.fill:], plain.output_rate, frequency).sndr_db)
             gaps[(plain.osr, order)] = (measured, sqnr(plain, frequency, AMPLITUDE, order))
     return gaps
+
+
+def gap_figures(gaps):
+    """Worst and mean absolute gap, each over the channel counts and phases."""
+    every = [abs(value - predicted) for measured, predicted in gaps.values() for value in measured]
+    means = [abs(np.mean(measured) - predicted) for measured, predicted in gaps.values()]
+    if not every:
+        raise ValueError("no simulated figure to hold against the theory")
+    return max(every), max(means)
 
 
 def main():
@@ -49,15 +69,22 @@ def main():
     gaps = theory_gaps()
     if arguments.verbose:
         for (osr, order), (measured, predicted) in gaps.items():
-            print(f"# OSR {osr:2d}, {order} channel(s): simulated {measured:6.2f} dB, "
-                  f"theory {predicted:6.2f} dB")
-    worst = max(abs(measured - predicted) for measured, predicted in gaps.values())
+            print(f"# OSR {osr:2d}, {order} channel(s): simulated {min(measured):6.2f} to "
+                  f"{max(measured):6.2f} dB, theory {predicted:6.2f} dB")
+    worst, mean = gap_figures(gaps)
     print(f"sqnr_error_db = {worst:.2f}")
+    print(f"sqnr_error_mean_db = {mean:.2f}")
+    for (osr, order), (measured, predicted) in gaps.items():
+        gaps_of_phases = np.abs(np.subtract(measured, predicted))
+        print(f"sqnr_error_osr{osr}_{order}ch_db = {gaps_of_phases.max():.2f}")
+        print(f"sqnr_error_osr{osr}_{order}ch_mean_db = {abs(np.mean(measured) - predicted):.2f}")
 
     for osr_sel, name in ((0, "osr5"), (1, "osr15")):
-        figures = ideal_sndr(osr_sel)
-        print(f"ideal_sndr_{name}_db = {figures.sndr_db:.2f}")
-        print(f"ideal_sfdr_{name}_db = {figures.sfdr_db:.2f}")
+        figures = [ideal_sndr(osr_sel, phase) for phase in PHASES]
+        sndr = [figure.sndr_db for figure in figures]
+        print(f"ideal_sndr_{name}_db = {min(sndr):.2f}")
+        print(f"ideal_sndr_{name}_mean_db = {np.mean(sndr):.2f}")
+        print(f"ideal_sfdr_{name}_db = {min(figure.sfdr_db for figure in figures):.2f}")
 
 
 if __name__ == "__main__":

@@ -142,7 +142,7 @@ def cic(bits, mode):
 def equalize(words, mode):
     taps = np.asarray(mode.taps, dtype=np.int64)
     accumulator = np.zeros(len(words), dtype=np.int64)
-    for m, tap in enumerate(taps):
+    for m, tap in enumerate(taps[:len(words)]):
         accumulator[m:] += tap * words[:len(words) - m]
     return _round_shift(accumulator, TAP_FRACTION)
 

@@ -103,3 +103,15 @@ def test_equalizer_taps_reproduce(osr_sel):
     from model.design import design_mode
 
     assert design_mode(osr_sel) == MODES[osr_sel]
+
+
+# ---------------------------------------------------------------------------
+# Records shorter than the equalizer
+# ---------------------------------------------------------------------------
+def test_short_record_matches_the_start_of_a_long_one():
+    mode = MODES[1]
+    x = 0.5 * np.cos(2 * np.pi * 20e3 / 5e6 * np.arange(2000))
+    bits = convert(x, mode.osr)
+    short = reconstruct(bits[:, :100], mode)
+    assert 0 < len(short.dout) < len(mode.taps)
+    assert short.dout.tolist() == reconstruct(bits, mode).dout[:len(short.dout)].tolist()

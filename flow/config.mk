@@ -1,0 +1,34 @@
+# ---------------------------------------------------------------------------
+# config.mk    OpenROAD-flow-scripts settings for mekquadsigma_logic
+# ---------------------------------------------------------------------------
+export DESIGN_NAME     = mekquadsigma_logic
+export DESIGN_NICKNAME = mekquadsigma_logic
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/hadamard_gen.sv \
+                       $(PROJECT_ROOT)/rtl/reconstruct.sv \
+                       $(PROJECT_ROOT)/rtl/mekquadsigma_logic.sv
+export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# floorplan
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.62
+
+# Slow and fast corners. The kit has no 125 C view of these cells, so the
+# slow corner is its 100 C view at 1.60 V, below the 1.71 V supply minimum.
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.0
+
+# Hierarchical synthesis maps the channel once for its four instances, which
+# cuts the ABC run several times over.
+export SYNTH_HIERARCHICAL      = 1
+export SYNTH_MINIMUM_KEEP_SIZE = 0
+export ABC_AREA                = 1
+
+# Booth multipliers and the default adders, without the flow's Kogge-Stone
+# map, because the 200 ns clock needs no fast carry and ABC took minutes on it.
+export SYNTH_OPERATIONS_ARGS = -booth

@@ -1,0 +1,85 @@
+# ---------------------------------------------------------------------------
+# test_flow.py    report parsing of the OpenROAD flow script
+# ---------------------------------------------------------------------------
+import pytest
+
+from conftest import load_script
+
+flow = load_script("flow/run_flow.py")
+
+REPORT = """\
+OpenROAD 26Q2
+[INFO ODB-0227] LEF file: sky130_fd_sc_hd.tlef
+flow: slack slow setup 150.250
+flow: slack slow hold 0.410
+flow: slack fast setup 180.900
+flow: slack fast hold 0.120
+[INFO ANT-0002] Found 0 net violations.
+flow: antenna_nets 0
+flow: cells 9000
+flow: cell_area_um2 150000.5
+flow: core_area_um2 300000.0
+"""
+
+DRC = """\
+violation type: Short
+\tsrcs: net1 net2
+\tbbox = ( 10.0, 20.0 ) - ( 10.5, 20.1 ) on Layer met1
+violation type: Metal Spacing
+\tsrcs: net3
+\tbbox = ( 30.0, 20.0 ) - ( 30.5, 20.1 ) on Layer met2
+"""
+
+
+def test_known_report():
+    slack, figures = flow.parse_report(REPORT)
+    assert slack[("slow", "setup")] == 150.25
+    assert slack[("fast", "hold")] == 0.12
+    assert figures == {"antenna_nets": 0, "cells": 9000, "cell_area_um2": 150000.5,
+                       "core_area_um2": 300000.0}
+
+
+def test_worst_slack_in_both_orders():
+    slack, _ = flow.parse_report(REPORT)
+    assert flow.worst(slack, "setup") == 150.25
+    assert flow.worst(slack, "hold") == 0.12
+    swapped = dict(slack)
+    swapped[("slow", "hold")], swapped[("fast", "hold")] = slack[("fast", "hold")], slack[("slow", "hold")]
+    assert flow.worst(swapped, "hold") == 0.12
+    swapped[("slow", "setup")] = -2.0
+    assert flow.worst(swapped, "setup") == -2.0
+
+
+@pytest.mark.parametrize("removed", ["flow: slack fast hold 0.120\n", "flow: cells 9000\n",
+                                     "flow: antenna_nets 0\n"])
+def test_missing_section_fails(removed):
+    with pytest.raises(flow.FlowError, match="report has no"):
+        flow.parse_report(REPORT.replace(removed, ""))
+
+
+@pytest.mark.parametrize("line", ["flow: slack slow setup", "flow: slack slow setup abc",
+                                  "flow: slack typical setup 1.0", "flow: cells 9000.5",
+                                  "flow: slack slow hold 1.0 ns", "flow: area 5"])
+def test_garbled_line_fails(line):
+    with pytest.raises(flow.FlowError, match="unreadable"):
+        flow.parse_report(REPORT + line + "\n")
+
+
+def test_untimed_corner_fails():
+    with pytest.raises(flow.FlowError, match="no finite figure"):
+        flow.parse_report(REPORT.replace("flow: slack fast setup 180.900", "flow: slack fast setup inf"))
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(flow.FlowError, match="repeats"):
+        flow.parse_report(REPORT + "flow: slack slow hold 0.5\n")
+
+
+def test_router_violations_are_counted():
+    assert flow.parse_router_drc(DRC) == 2
+    assert flow.parse_router_drc("") == 0
+
+
+def test_garbled_router_report_fails():
+    with pytest.raises(flow.FlowError, match="unreadable DRC"):
+        flow.parse_router_drc(DRC + "total 2 violations\n")

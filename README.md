@@ -72,10 +72,8 @@ make converter    # whole converter on transistors at tt, OSR 5, with its figure
 make check        # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make converter` prints every converter figure at tt and then ends in
-`make: *** Error 1`, because `signoff sim` reports the row model_agreement
-as not measured. The converter bench prints no model_gap_pct_fs until the
-model bench is built, so that error is expected for now.
+`make converter` prints every converter figure at tt, the model gap of each
+DC point included, and exits 0.
 
 `make check` is what CI runs (`.ci/run`). It prints `signoff/pending`, the list
 of rows, cells and faults that are not met or not built yet, each with its
@@ -88,7 +86,10 @@ The targets below run outside CI and record their results in `doc/`.
 | `make layout` | draws the front end with `layout/front_end.py` (gdstk) | `build/layout/front_end.gds` |
 | `make layout-png` | picture of the drawn front end | `doc/front_end_layout.png` |
 | `make crossings` | shortest bench of each block at four corner crossings | `doc/crossings.rst` |
-| `make overload` | whole converter at tt, OSR 5, +3 dBFS burst of 20 outputs | datasheet, section 4.1 |
+| `make overload` | whole converter at tt, OSR 5, +3 dBFS burst of 20 outputs | datasheet, section 9 |
+| `make power` | supply power of each block at tt, OSR 5, one Hadamard period | datasheet, section 8 |
+| `make flow` | stock OpenROAD flow on the reconstruction logic (sky130hd) | `signoff/pending` |
+| `python3 -m model.response` | flat band, -3 dB band and latency of both modes | datasheet, section 6 |
 
 ## Sign-off
 
@@ -105,11 +106,12 @@ The table below lists the folders.
 |---|---|
 | circuit/ | hand-written SPICE: leaf cells front_end, back_end, clock_gen, bias_tree, and the levels channel and mekquadsigma |
 | layout/ | gdstk script of the drawn front end, its picture script, and the merge of parallel fingers in its extraction |
-| rtl/ | hadamard_gen.sv, co-simulated in ngspice through d_cosim |
-| model/ | bit-true reconstruction, ideal loop, bitstream reader, measurements, describing-function theory |
-| bench/ | ngspice decks and the converter command bench |
+| rtl/ | hadamard_gen.sv, co-simulated in ngspice through d_cosim, and reconstruct.sv with its top level |
+| model/ | bit-true reconstruction, ideal loop, the model bench with its block simulations, bitstream reader, measurements, describing-function theory, response |
+| bench/ | ngspice decks, the converter command bench, the model's block decks and the power split |
+| flow/ | OpenROAD-flow-scripts settings, constraints, report script and runner for the logic |
 | signoff/ | sign-off configurations (the converter, and the drawn front end alone), the locked limits and the pending list |
-| tests/ | pytest, test cases, planted faults |
+| tests/ | pytest, the cocotb logic bench and reset test, test cases, planted faults |
 | doc/ | datasheet, review record, design failures, corner crossings, layout picture |
 
 ## Run time
