@@ -7,7 +7,7 @@ SIGNOFF := signoff/mekquadsigma.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl test converter overload power flow signoff check clean
+.PHONY: all deps rtl test converter overload power flow plots signoff check clean
 
 all: rtl
 
@@ -65,6 +65,15 @@ overload: deps rtl
 # outside CI: supply power of each block at tt, about 7 CPU minutes
 power: deps rtl layout
 	$(PYTHON) bench/power_blocks.py
+
+# outside CI: datasheet spectra at ff_cold without mismatch, and SNDR against
+# input level on ideal blocks, about 3 CPU minutes
+PLOT_CORNER := ff_cold
+PLOT_VDD    := 1.89
+plots: deps rtl layout
+	signoff sim $(SIGNOFF) model --corner $(PLOT_CORNER) --samples 0 -j 1 --out $(BUILD)/plots/run
+	$(PYTHON) doc/plots.py $(BUILD)/plots/run/spec/model/$(PLOT_CORNER) --vdd $(PLOT_VDD) \
+	  --title "Model at $(PLOT_CORNER) ($(PLOT_VDD) V), no mismatch, offsets not cancelled, first of four tone phases"
 
 # outside CI: the stock OpenROAD flow on the reconstruction logic, which has
 # not yet finished its detailed routing within 40 minutes

@@ -143,6 +143,49 @@ DOUT               20     sum saturated to [-2^19, 2^19 - 1], LSB 2^-19 V
 A positive overload therefore reads 524287 and never wraps to a negative
 code.
 
+5.1 Reconstruction logic
+------------------------
+
+``rtl/reconstruct.sv`` holds the datapath above for all four channels, and
+``rtl/mekquadsigma_logic.sv`` places it beside ``hadamard_gen`` on one
+clock. OSR_SEL is sampled on one rising edge, and a change restarts the
+generator and the reconstruction in the same cycle, so that the offset
+words keep their full-scale meaning in both modes. The equalizer of each
+channel shares one multiplier between the two halves of the clock, which
+fits the nine OSR 5 taps into five clocks. The ports of the logic top level
+are given in the following table.
+
+==============  ======  ======================================================
+Port            Width   Function
+==============  ======  ======================================================
+clk             1       5 MHz converter clock (LCLK)
+rst_n           1       asynchronous reset, active low
+osr_sel         1       0 for OSR 5, 1 for OSR 15
+bits            4       BIT[3:0] of the four modulators
+offset0..3      16      offset word of each channel, LSB 2^-19 FS
+h               4       Hadamard elements to the channel drivers
+chop            1       OTA1 chopper phase
+dout            20      DOUT, LSB 2^-19 V
+dvalid          1       high for one clock with each new DOUT
+==============  ======  ======================================================
+
+DVALID marks every output from the first one, so the first 17 outputs at
+OSR 5 and 26 at OSR 15 still carry the reset state of the filter. DOUT is
+registered OSR + 10 clocks after the clock that the reference decimates
+for that output (3.0 us at OSR 5 and 5.0 us at OSR 15), in addition to the
+filter delay of section 6.
+
+The logic bench (``tests/logic/run.py``, cocotb with Icarus) holds every
+DOUT and DVALID edge against ``model/reconstruct.py`` on identical
+bitstreams: a 100 kHz sine at OSR 5 (120 outputs), a 20 kHz sine at OSR 15
+(100 outputs), an overload that reaches both DOUT limits (100 outputs), the
+recorded transistor bitstream of the converter bench at tt (26 outputs),
+and a change from OSR 15 to 5 and back with nonzero offset words (136
+outputs). All 482 outputs match, and the reset test in Icarus leaves no
+output unknown. Placed for sky130hd, the logic holds 17,553 cells on
+195,480 um2 after its clock tree, and the stock OpenROAD flow has not yet
+completed its detailed routing (section 12).
+
 6. Bandwidth and latency
 ========================
 
@@ -189,7 +232,7 @@ converter when the metering band is used alone.
 ==============
 
 The figures below come from the CI run of ``make check`` on a clean clone of
-commit aea00c2 (signoff 1.6c). Converter figures are from whole-converter
+commit e6648b1 (signoff 1.6c). Converter figures are from whole-converter
 transients on transistors with the Hadamard generator co-simulated. The
 front end is simulated from the capacitance-only extraction of its layout,
 with its parallel fingers merged, and the other blocks from their SPICE schematics with junction areas and
@@ -204,12 +247,15 @@ DC error, +FS/4, two mismatch samples      1 %FS       0.089 %FS   ss_hot       
 Channel error, two mismatch samples        1 %FS       0.110 %FS   ss_hot          transistors, extracted FE
 Sine fundamental error, 100 kHz, -6 dBFS   1 %FS       0.462 %FS     tt              transistors, extracted FE
 Supply power, OSR 5, 1.8 V, 27 C           5 mW        2.57 mW     tt              transistors, extracted FE
-SNDR, OSR 15, 20 kHz                       60 dB       not built   all             model
-SNDR, OSR 5, 100 kHz                       38 dB       not built   all             model
-SFDR, OSR 15, 20 kHz, offsets cancelled    66 dB       not built   all             model
-Ideal SNDR, OSR 5 and OSR 15                           38.79 dB,   none            model, ideal blocks
-                                                       66.35 dB
-Ideal model against theory                 1 dB        1.56 dB     none            model, missed
+SNDR, OSR 15, 20 kHz, six samples          60 dB       60.82 dB    ff_cold         model
+SNDR, OSR 5, 100 kHz, six samples          38 dB       37.50 dB    ss_cold         model, missed
+SFDR, OSR 15, offsets cancelled            66 dB       79.38 dB    ss_hot          model
+SNDR, OSR 15, stretch                      66 dB       60.82 dB    ff_cold         model, missed
+SNDR, OSR 5, stretch                       44 dB       37.50 dB    ss_cold         model, missed
+Model DC against transistors               0.5 %FS     0.092 %FS   ss_hot          model and transistors
+Ideal SNDR, OSR 5 and OSR 15, worst phase              37.54 dB,   none            model, ideal blocks
+                                                       65.74 dB
+Ideal model against theory, worst phase    1 dB        2.31 dB     none            model, missed
 =========================================  ==========  ==========  ==============  ==========================
 
 The sine figure is the vector error of the fitted fundamental against the
@@ -226,6 +272,53 @@ channel's words against that channel's exact response to the input.
 In the mismatch samples each comparator decides against its own offset, so
 the decision check there fits one threshold a channel (12.4 and 19.9 mV of
 INT2 at most in the two samples) and counts every decision against it.
+
+7.1 Model figures by corner
+---------------------------
+
+The model bench (``python3 -m model.corner``) runs once for each corner and
+mismatch sample. Each run simulates its own blocks at that corner through
+the corner's models: OTA1 and OTA2 gain over the swing, the charge left on
+Cs1 when phase 2 ends, the tracking time constant of each sampling plate
+over the input range, the sampled kT/C and OTA noise from .noise, and,
+under the sample's mismatch, each channel's offset and DAC step from a
+short run of four front ends. The bit-true loop then takes these figures.
+The noise enters the loop as a seeded random sequence sized from .noise,
+so every noise figure is an estimate. Each SNDR and SFDR figure is the
+worst over four records at fixed, seeded tone phases. SNDR keeps the
+channel offsets, and SFDR cancels them with the offset words that the
+measured offsets give. The table gives the range over the six samples of
+each corner, from the same CI run (front end extracted, other blocks
+schematic).
+
+======================================  =============  =============  =============  =============
+Figure                                  tt             ss_cold        ss_hot         ff_cold
+======================================  =============  =============  =============  =============
+SNDR, OSR 15, 20 kHz (dB)               61.53-64.46    62.37-65.73    61.42-64.41    60.82-64.24
+SNDR, OSR 5, 100 kHz (dB)               38.05-38.64    37.50-38.66    38.27-38.54    38.23-38.77
+SFDR, OSR 15, offsets cancelled (dB)    >= 80.89       >= 80.27       >= 79.38       >= 80.81
+Offset tone at fout/4, OSR 15 (uV)      <= 278         <= 195         <= 285         <= 315
+Noise estimate, sampled (uV rms)        185            151            202            162
+INT1, INT2 peak (V differential)        0.371, 0.353   0.388, 0.383   0.388, 0.383   0.388, 0.369
+======================================  =============  =============  =============  =============
+
+The OSR 15 margin is taken mostly by the uncancelled channel offsets,
+whose tone at a quarter of the output rate reaches 315 uV at ff_cold. The
+OSR 5 figure sits at the ideal reconstruction's own limit (37.54 dB at its
+worst phase), and one run of 24 falls below the row. A run without
+mismatch at tt (row sndr_osr15_typical) reads 62.74 dB at OSR 15.
+
+The spectra below come from ``make plots``: the model at ff_cold without
+mismatch, offsets not cancelled, first of the four tone phases, 4096
+outputs. The curve of SNDR against input level uses ideal blocks. The
+OSR 5 curve peaks near -8 dBFS, and both fall above -4 dBFS, where the
+loop leaves its stable range (section 9).
+
+.. image:: spectrum.png
+   :width: 100%
+
+.. image:: sndr_level.png
+   :width: 60%
 
 8. Power by block
 =================
@@ -380,12 +473,10 @@ The rows and parts below are not met or not built yet. Each stands in
 =============================  ================================================================
 Item                           State
 =============================  ================================================================
-Model rows (SNDR, SFDR)        model bench not built, mismatch samples come with it
-Model against transistors      comes with the model bench
-Ideal model against theory     1.56 dB against 1 dB after three recorded attempts
+SNDR, OSR 5                    37.50 dB in one of 24 model runs against 38 dB, at the ideal limit
+Ideal model against theory     2.31 dB (worst of four phases) against 1 dB, three recorded attempts
 Chopped OTA1 residual offset   -68 to +402 uV (six samples, extracted) against +-90 uV
-Reconstruction RTL             rtl/reconstruct.sv, its cocotb bench and the flow not built
+Routed logic (DRC and slack)   detailed routing not finished in 40 minutes, flow outside CI
 Overload recovery              28 outputs against 20, 17 of them the reconstruction filter's span
-Planted faults                 the model and logic faults come with their parts
 CI time                        over the 45 minutes aimed at on 8 cores
 =============================  ================================================================

@@ -19,13 +19,14 @@ metering and 1 MS/s at OSR 5 for the control loop, from 1.71 V to 1.89 V and
 ## Results
 
 The figures below come from `make check` in CI on a clean clone of commit
-aea00c2 (signoff 1.6c, four corners). The front end is the drawn layout,
+e6648b1 (signoff 1.6c, four corners). The front end is the drawn layout,
 simulated from its capacitance-only extraction, with the parallel fingers of
 each device merged into one, in every bench that uses it, the
 whole-converter runs included. The other blocks are SPICE schematics with
 junction areas and estimated wire loads. The converter rows ran the whole
 converter on transistors with the Hadamard generator co-simulated in Icarus
-through d_cosim. The model rows are not built yet.
+through d_cosim. The model rows come from the model bench, which simulates
+its blocks at each corner and mismatch sample and feeds the bit-true loop.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -49,12 +50,21 @@ through d_cosim. The model rows are not built yet.
 | VCM against 0.50 V | <= 30 mV | 14.3 mV | ff_cold | schematic |
 | Bias outputs against 10 uA | <= 1 % | 0.165 % | ss_cold | schematic |
 | Co-simulated Hadamard rows, wrong elements | 0 | 0 | every corner | co-simulation, extracted front end |
-| Ideal model against theory, 1, 2, 4 channels | <= 1 dB | 1.56 dB (missed) | - | model |
-| SNDR OSR 15, SNDR OSR 5, SFDR OSR 15 | 60, 38, 66 dB | not built | - | model |
+| SNDR OSR 15, 20 kHz, six mismatch samples | >= 60 dB | 60.82 dB | ff_cold | model |
+| SNDR OSR 5, 100 kHz, six mismatch samples | >= 38 dB | 37.50 dB (missed) | ss_cold | model |
+| SFDR OSR 15, offsets cancelled | >= 66 dB | 79.38 dB | ss_hot | model |
+| SNDR OSR 15 at tt without mismatch | >= 60 dB | 62.74 dB | tt | model |
+| Model DC against transistors, 0 and +-FS/4 | <= 0.5 %FS | 0.092 %FS | ss_hot, +FS/4 | model and transistors, extracted front end |
+| Ideal model against theory, 1, 2, 4 channels, worst of four phases | <= 1 dB | 2.31 dB (missed) | - | model |
+| Reconstruction RTL against the model, failed checks | 0 | 0 of 482 outputs | - | cocotb, Icarus |
+| Outputs unknown after reset | 0 | 0 | - | Icarus |
+| Routed logic, DRC and slack | 0, >= 0 ns | not routed | - | OpenROAD flow, outside CI |
 
-The ideal reconstruction reaches 38.79 dB at OSR 5 and 100 kHz and 66.35 dB
-at OSR 15 and 20 kHz (`python3 -m model.ideal`, model, ideal blocks). The
-pending list in `signoff/pending` says what is still open.
+The ideal reconstruction reaches 37.54 dB at OSR 5 and 100 kHz and 65.74 dB
+at OSR 15 and 20 kHz at the worst of four tone phases (38.93 and 65.91 dB
+mean, `python3 -m model.ideal`, model, ideal blocks). The stretch rows
+(66 and 44 dB) read 60.82 and 37.50 dB. The pending list in
+`signoff/pending` says what is still open.
 
 ## Set-up and use
 
@@ -117,34 +127,42 @@ The table below lists the folders.
 ## Run time
 
 The converter bench runs at trtol 7 with breakpoints only around each strobe
-and through the supply ramp, with device bypass on, at 305 to 347 timepoints
+and through the supply ramp, with device bypass on, at 303 to 348 timepoints
 a clock (545 at trtol 2 before). Every bench simulates the front end's
 extraction with the parallel fingers of each device merged into one (74
-transistors against 152), which took a 20-clock converter run at tt from
-192 to 150 CPU seconds (Design failures, section 6.7). In the CI run on a
-clean clone of commit aea00c2, with eight runs sharing the machine, CI took
-80.6 minutes on 8 cores here, against 128.2 minutes on 4c4247c and still
-over the 45 aimed at, so the time stands in `signoff/pending` as ci_time.
-The spec check took 66.0 minutes and the fault rerun of the Hadamard bench
-14.5 minutes. The last locked converter points (ff_cold) and the sine start
-only after eight DC points end, about 21 minutes in, and end at 52 minutes;
-the two seeded converter runs started at 51 minutes, and the next commit
-(b731c52) lists them, and the Hadamard bench, first among the project's
-own rows. pytest passed 112 cases, `signoff/front_end.toml` ended in
-SIGNOFF PASS and `signoff/mekquadsigma.toml` in SIGNOFF OPEN, every failed
-item being on the pending list. The table gives the seconds of one run of
-each bench in that CI run: ngspice CPU seconds as the converter bench
-prints them, and for the other benches the wall time of the run read from
+transistors against 152, Design failures, section 6.7). A whole-converter
+clock costs about 3.5 times more with eight runs sharing the machine than
+alone (section 4.16), and the charge-tolerance and parasitic levers gave the
+converter nothing (sections 4.17, 4.20 and 4.21). The Hadamard bench loosens
+its charge tolerance below 1.85 V, which took its tt run from 22,517 to
+12,120 timepoints (section 4.22).
+
+In the CI run on a clean clone of commit e6648b1 CI took 91.9 minutes on
+8 cores here (80.6 and 81.6 minutes on aea00c2 and b731c52 before the model
+joined), over the 45 aimed at, so the time stands in `signoff/pending` as
+ci_time. The spec check took 70.4 minutes and the fault reruns 21.2
+minutes, all three planted faults caught. The fault reruns of the Hadamard
+bench were seen running two corners at a time, and its ff_cold run took
+about 16 minutes of them.
+pytest passed 214 cases, `signoff/front_end.toml` ended in SIGNOFF PASS and
+`signoff/mekquadsigma.toml` in SIGNOFF OPEN, every failed item being on the
+pending list. The OpenROAD flow of the logic is not in CI, because its one
+run did not finish detailed routing in 40 minutes. The table gives the
+seconds of one run of each bench in that CI run: CPU seconds as the
+converter and model benches print them, the Hadamard bench's transient
+analysis time, and for the other benches the wall time of the run read from
 its run folder, one ngspice thread each.
 
 | Bench | Runs in CI | Seconds per run |
 |---|---|---|
-| converter, DC point (140 clocks) | 12 | 1164 to 1803 |
-| converter, seeded DC point (140 clocks, ss_hot) | 2 | 859 to 872 |
-| converter, sine (200 clocks) | 1 | 1611 |
-| hadamard, whole converter (85 clocks) | 4, and 4 under the fault | 605 to 1012 |
-| startup, one channel (24 us) | 4 | 422 to 580 |
-| sampling (260 clocks of one front end) | 7 | 201 to 227 |
-| ota1_offset | 6 | 53 to 70 |
-| switches, otagain2 (21 sweep points), otagain1 | 12 | 5 to 84 |
-| comparator_offset, comparator, clocks, stability, settling, ideal | 23 | 4 to 31 |
+| converter, DC point (140 clocks), with its model part | 12 | 1163 to 1814, and 44 to 73 |
+| converter, seeded DC point (140 clocks, ss_hot) | 2 | 1131 to 1167 |
+| converter, sine (200 clocks) | 1 | 1584 |
+| hadamard, whole converter (85 clocks) | 4, and 4 under the fault | 384 to 417, 1099 at ff_cold |
+| model, one corner and sample | 25, and 1 under the fault | 64 to 111 |
+| startup, one channel (24 us) | 4 | 419 to 615 |
+| sampling (260 clocks of one front end) | 7 | 254 to 314 |
+| ota1_offset | 6 | 74 to 107 |
+| switches, otagain2 (21 sweep points), otagain1 | 12 | 4 to 77 |
+| comparator_offset, comparator, clocks, stability, settling, ideal | 23 | 3 to 34 |
+| logic (cocotb and reset test) | 1, and 1 under the fault | 5 |
