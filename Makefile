@@ -75,8 +75,8 @@ plots: deps rtl layout
 	$(PYTHON) doc/plots.py $(BUILD)/plots/run/spec/model/$(PLOT_CORNER) --vdd $(PLOT_VDD) \
 	  --title "Model at $(PLOT_CORNER) ($(PLOT_VDD) V), no mismatch, offsets not cancelled, first of four tone phases"
 
-# outside CI: the stock OpenROAD flow on the reconstruction logic, which has
-# not yet finished its detailed routing within 40 minutes
+# outside CI: the stock OpenROAD flow on the reconstruction logic, about 100
+# CPU minutes
 flow: deps
 	$(PYTHON) flow/run_flow.py
 

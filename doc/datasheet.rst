@@ -182,9 +182,13 @@ bitstreams: a 100 kHz sine at OSR 5 (120 outputs), a 20 kHz sine at OSR 15
 recorded transistor bitstream of the converter bench at tt (26 outputs),
 and a change from OSR 15 to 5 and back with nonzero offset words (136
 outputs). All 482 outputs match, and the reset test in Icarus leaves no
-output unknown. Placed for sky130hd, the logic holds 17,553 cells on
-195,480 um2 after its clock tree, and the stock OpenROAD flow has not yet
-completed its detailed routing (section 12).
+output unknown. Through the stock OpenROAD flow for sky130hd at 30% use
+(``make flow``, run by hand outside CI), the logic routes with no router or
+antenna violation in 17,670 cells (191,501 um2 of cells on 586,447 um2 of
+core). Its worst setup slack with a 5% derate is 49.73 ns at the slow
+corner (ss, 100 C, 1.60 V) and its worst hold slack 0.176 ns at the fast
+corner (ff, -40 C, 1.95 V). The run takes 31 minutes with 4 threads, so it
+stays out of CI (section 12).
 
 6. Bandwidth and latency
 ========================
@@ -476,7 +480,7 @@ Item                           State
 SNDR, OSR 5                    37.50 dB in one of 24 model runs against 38 dB, at the ideal limit
 Ideal model against theory     2.31 dB (worst of four phases) against 1 dB, three recorded attempts
 Chopped OTA1 residual offset   -68 to +402 uV (six samples, extracted) against +-90 uV
-Routed logic (DRC and slack)   detailed routing not finished in 40 minutes, flow outside CI
+Routed logic (DRC and slack)   met by hand (0 violations, 49.73 and 0.176 ns), flow outside CI
 Overload recovery              28 outputs against 20, 17 of them the reconstruction filter's span
 CI time                        over the 45 minutes aimed at on 8 cores
 =============================  ================================================================

@@ -581,9 +581,12 @@ block, in the order they were met.
    At 17,553 cells and 56% use the detailed router was in its third pass
    with 3082 violations (about 2100 of them metal-1 shorts) when the 40
    minute limit stopped it. Pin access took about 7 minutes in global and
-   again in detailed routing, and each router pass 5 to 10 minutes. The
-   flow runs outside CI until a lower use or a smaller datapath (one
-   full-width equalizer product shared by the channels) lets it route.
+   again in detailed routing, and each router pass 5 to 10 minutes. At 30%
+   use and density 0.40 the first detailed route left 6748 violations, and
+   the sixth pass reached 0, so the whole flow finished in 31 minutes with
+   4 threads (99 CPU minutes). That is still too long for CI, so the flow
+   runs outside it (make flow) until a smaller datapath (one full-width
+   equalizer product shared by the channels) cuts its time.
 
 8.8 Equalizer on records shorter than its taps
    The reference raised a numpy broadcast error in the equalizer when a

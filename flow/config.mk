@@ -11,8 +11,11 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/hadamard_gen.sv \
 export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # floorplan
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY    = 0.62
+# At 50% use and density 0.62 the detailed router still left 3082
+# violations, most of them metal-1 shorts, after 40 minutes; at 30% and 0.40
+# it routed clean.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.40
 
 # Slow and fast corners. The kit has no 125 C view of these cells, so the
 # slow corner is its 100 C view at 1.60 V, below the 1.71 V supply minimum.

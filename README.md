@@ -58,7 +58,7 @@ its blocks at each corner and mismatch sample and feeds the bit-true loop.
 | Ideal model against theory, 1, 2, 4 channels, worst of four phases | <= 1 dB | 2.31 dB (missed) | - | model |
 | Reconstruction RTL against the model, failed checks | 0 | 0 of 482 outputs | - | cocotb, Icarus |
 | Outputs unknown after reset | 0 | 0 | - | Icarus |
-| Routed logic, DRC and slack | 0, >= 0 ns | not routed | - | OpenROAD flow, outside CI |
+| Routed logic: violations, setup and hold slack, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 49.73 ns, 0.176 ns | slow, fast | OpenROAD flow by hand on a copy of a0c47ce's tree at 30% use, 4 threads, outside CI |
 
 The ideal reconstruction reaches 37.54 dB at OSR 5 and 100 kHz and 65.74 dB
 at OSR 15 and 20 kHz at the worst of four tone phases (38.93 and 65.91 dB
@@ -98,7 +98,7 @@ The targets below run outside CI and record their results in `doc/`.
 | `make crossings` | shortest bench of each block at four corner crossings | `doc/crossings.rst` |
 | `make overload` | whole converter at tt, OSR 5, +3 dBFS burst of 20 outputs | datasheet, section 9 |
 | `make power` | supply power of each block at tt, OSR 5, one Hadamard period | datasheet, section 8 |
-| `make flow` | stock OpenROAD flow on the reconstruction logic (sky130hd) | `signoff/pending` |
+| `make flow` | stock OpenROAD flow on the reconstruction logic (sky130hd), about 100 CPU minutes | `signoff/pending` |
 | `python3 -m model.response` | flat band, -3 dB band and latency of both modes | datasheet, section 6 |
 
 ## Sign-off
@@ -146,8 +146,8 @@ bench were seen running two corners at a time, and its ff_cold run took
 about 16 minutes of them.
 pytest passed 214 cases, `signoff/front_end.toml` ended in SIGNOFF PASS and
 `signoff/mekquadsigma.toml` in SIGNOFF OPEN, every failed item being on the
-pending list. The OpenROAD flow of the logic is not in CI, because its one
-run did not finish detailed routing in 40 minutes. The table gives the
+pending list. The OpenROAD flow of the logic is not in CI, because one run
+takes 31 minutes with 4 threads (99 CPU minutes). The table gives the
 seconds of one run of each bench in that CI run: CPU seconds as the
 converter and model benches print them, the Hadamard bench's transient
 analysis time, and for the other benches the wall time of the run read from
