@@ -15,8 +15,10 @@ Vcell_ref  cell_refp  0  1.40
 Vcell_refn cell_refn  0  0.40
 Vcell_cm   cell_cm    0  0.50
 Icell_ib   cell_ib    0  10u
+* resonator plates grounded and enabled, the OSR 5 load on INT2
 Xcell  vdd 0 cell_cm cell_cm cell_refp cell_refn cell_cm cell_ib 0 vdd 0 vdd 0 vdd 0 vdd vdd
-+      cell_bit cell_bitb cell_dp cell_dn cell_dpb cell_dnb  back_end
++      cell_bit cell_bitb cell_dp cell_dn cell_dpb cell_dnb
++       0 0 vdd 0  back_end
 
 * ---------------------------------------------------------------------------
 * Input, 0.50 V common mode, differential level set by the search

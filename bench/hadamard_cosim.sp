@@ -56,16 +56,16 @@ Rbreak  breaks     0         1k
 Ain     [lclk rst_n osr_sel]  [dclk drst dosr]  sense
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2}
 
-Agen    [dclk drst dosr]  [dh3 dh2 dh1 dh0 dchop]  generator
+Agen    [dclk drst dosr]  [dh3 dh2 dh1 dh0 dchop dmode]  generator
 .model generator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hadamard_gen.vvp"]
 
-Aout    [dh3 dh2 dh1 dh0 dchop]  [hd3 hd2 hd1 hd0 chd]  drive
+Aout    [dh3 dh2 dh1 dh0 dchop dmode]  [hd3 hd2 hd1 hd0 chd md]  drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * ---------------------------------------------------------------------------
 * Converter
 * ---------------------------------------------------------------------------
-xadc vdd 0 vinp vinn vrefp vrefn ibias clk lclk hd0 hd1 hd2 hd3 chd bit0 bit1 bit2 bit3 mekquadsigma
+xadc vdd 0 vinp vinn vrefp vrefn ibias clk lclk hd0 hd1 hd2 hd3 chd md bit0 bit1 bit2 bit3 mekquadsigma
 
 * ---------------------------------------------------------------------------
 * Row check
@@ -84,7 +84,10 @@ xadc vdd 0 vinp vinn vrefp vrefn ibias clk lclk hd0 hd1 hd2 hd3 chd bit0 bit1 bi
 * The gate levels are read where phase 1 starts (P1 rising) and where the
 * sample is taken (P1D falling) in every cycle, and an element counts as
 * right only when H and HB both sit within a tenth of their rails. The
-* chopper phase is read mid phase 1 and at the sample.
+* chopper phase is read mid phase 1 and at the sample, and the resonator
+* enable RES and RESB at the sample. The generator registers the new mode on
+* the edge that starts cycle 19, so the resonator is off one clock before
+* the OSR 15 period starts.
 .options klu reltol=1e-3 bypass=1
 .csparam supply = {vdd}
 .control
@@ -97,6 +100,7 @@ save v(vdd) v(xadc.p1) v(xadc.p1d)
 + v(xadc.xch0.h) v(xadc.xch1.h) v(xadc.xch2.h) v(xadc.xch3.h)
 + v(xadc.xch0.hb) v(xadc.xch1.hb) v(xadc.xch2.hb) v(xadc.xch3.hb)
 + v(xadc.xch0.chop) v(xadc.xch1.chop) v(xadc.xch2.chop) v(xadc.xch3.chop)
++ v(xadc.res) v(xadc.resb)
 tran 100p 16.95u 0 10n
 rusage tranpoints trantime
 linearize
@@ -108,6 +112,7 @@ let high = 0.9 * supply
 
 let errors = 0
 let chop_errors = 0
+let mode_errors = 0
 let checks = 0
 let missing = 0
 let cycle = 0
@@ -156,6 +161,15 @@ while cycle lt 80
   end
 
   * elements at both instants, chopper phase mid phase 1 and at the sample
+  * resonator enable at the sample, on until the mode bit is taken in cycle 19
+  let resonating = cycle lt 19
+  let res = v(xadc.res)[stop]
+  let res_b = v(xadc.resb)[stop]
+  let res_right = resonating * (res gt high) * (res_b lt low) + (1 - resonating) * (res lt low) * (res_b gt high)
+  if res_right lt 1
+    let mode_errors = mode_errors + 1
+  end
+
   let read = 0
   while read lt 2
     let index = start
@@ -211,6 +225,7 @@ let errors = errors + 8 * missing
 echo "h_checks = $&checks"
 echo "h_errors = $&errors"
 echo "chop_errors = $&chop_errors"
+echo "mode_errors = $&mode_errors"
 echo "phase1_edges_missing = $&missing"
 .endc
 .end

@@ -10,8 +10,10 @@ Vmg_refp   mg_refp   0  1.40
 Vmg_refn   mg_refn   0  0.40
 Img_ib     mg_ib     0  10u
 
+* OSR 5 resonator on the Cs1 top plates, INT2 held at VCM
 Xmg  vdd 0 mg_vin mg_vin mg_refp mg_refn mg_vcm mg_ib vdd 0 vdd 0
-+    vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd mg_op mg_on  front_end
++    vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd mg_op mg_on tp_mg tn_mg  front_end
+Xrmg  tp_mg tn_mg mg_vcm mg_vcm vdd 0 vdd 0 vdd 0  back_resonator
 
 Vmg_sump   xmg.sump  0  DC 0.45  AC 0.5
 Vmg_sumn   xmg.sumn  0  DC 0.45  AC 0.5 180

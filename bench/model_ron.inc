@@ -14,8 +14,10 @@ Imr_iba   mr_iba   0  10u
 Imr_ibb   mr_ibb   0  10u
 
 * H high
+* OSR 5 resonator on the Cs1 top plates, INT2 held at VCM
 Xmr_a  vdd 0 mr_in mr_in mr_refp mr_refn mr_vcm mr_iba vdd 0 vdd 0
-+      vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd mr_a_outp mr_a_outn  front_end
++      vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd mr_a_outp mr_a_outn tp_mr_a tn_mr_a  front_end
+Xrmr_a  tp_mr_a tn_mr_a mr_vcm mr_vcm vdd 0 vdd 0 vdd 0  back_resonator
 Vmr_a_sump  mr_sum   xmr_a.sump  0
 Vmr_a_sumn  mr_sum   xmr_a.sumn  0
 Vmr_a_outp  mr_out   mr_a_outp   0
@@ -26,7 +28,8 @@ Imr_a_bn    0  xmr_a.bn  DC 0 AC 1
 
 * H low
 Xmr_b  vdd 0 mr_in mr_in mr_refp mr_refn mr_vcm mr_ibb 0 vdd vdd 0
-+      vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd mr_b_outp mr_b_outn  front_end
++      vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd mr_b_outp mr_b_outn tp_mr_b tn_mr_b  front_end
+Xrmr_b  tp_mr_b tn_mr_b mr_vcm mr_vcm vdd 0 vdd 0 vdd 0  back_resonator
 Vmr_b_sump  mr_sum   xmr_b.sump  0
 Vmr_b_sumn  mr_sum   xmr_b.sumn  0
 Vmr_b_outp  mr_out   mr_b_outp   0

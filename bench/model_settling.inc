@@ -68,10 +68,13 @@ Rinnc  innc_s  innc  50
 * ---------------------------------------------------------------------------
 * Integrators under test, both from the +0.40 V swing limit
 * ---------------------------------------------------------------------------
+* OSR 5 resonator on the Cs1 top plates, INT2 held at VCM
 Xfea  vdd 0 inpa inna refp refn vcm iba h hb chop chopb p1 p1b p1d p1db
-+     p2 p2b p2d p2db dx dy dxb dyb outpa outna  front_end
++     p2 p2b p2d p2db dx dy dxb dyb outpa outna tp_fea tn_fea  front_end
+Xrfea  tp_fea tn_fea vcm vcm p1d p2d p2db 0 vdd 0  back_resonator
 Xfec  vdd 0 inpc innc refp refn vcm ibc h hb chop chopb p1 p1b p1d p1db
-+     p2 p2b p2d p2db dx dy dxb dyb outpc outnc  front_end
++     p2 p2b p2d p2db dx dy dxb dyb outpc outnc tp_fec tn_fec  front_end
+Xrfec  tp_fec tn_fec vcm vcm p1d p2d p2db 0 vdd 0  back_resonator
 
 * next stage, Ca2 = 1.1 pF per side sampled in phase 1
 XSa1  outpa  p1  capa1  0  sky130_fd_pr__nfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -111,8 +114,8 @@ S10 xfec.cmc   cmc0   init 0 fe_init
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-save outpa outna outpc outnc xfea.tp xfea.tn xfec.tp xfec.tn
+save outpa outna outpc outnc tp_fea tn_fea tp_fec tn_fec
 tran 0.2n 900n 0 1n
 set wr_singlescale
-wrdata settling.txt v(outpa)-v(outna) v(outpc)-v(outnc) v(xfea.tp)-v(xfea.tn) v(xfec.tp)-v(xfec.tn)
+wrdata settling.txt v(outpa)-v(outna) v(outpc)-v(outnc) v(tp_fea)-v(tn_fea) v(tp_fec)-v(tn_fec)
 .endc

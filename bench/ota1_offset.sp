@@ -83,8 +83,12 @@ Rinn   in_s    inn   50
 * ---------------------------------------------------------------------------
 * Integrator under test and next stage
 * ---------------------------------------------------------------------------
+* OSR 5 resonator on the Cs1 top plates, INT2 held at VCM. signoff supplies
+* only the cells that a deck instantiates, and drops this file's back_end.
+.include $ROOT/circuit/back_end.sp
 Xfe  vdd 0 inp inn refp refn vcm ib h hb chop chopb p1 p1b p1d p1db
-+    p2 p2b p2d p2db dp dn dpb dnb outp outn  front_end
++    p2 p2b p2d p2db dp dn dpb dnb outp outn tp_fe tn_fe  front_end
+Xrfe  tp_fe tn_fe vcm vcm p1d p2d p2db 0 vdd 0  back_resonator
 
 XS1  outp  p1  ca1  0  sky130_fd_pr__nfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2  outn  p1  ca2  0  sky130_fd_pr__nfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -12,10 +12,13 @@ Ibe_ibn    be_ibn    0  10u
 
 * Two back_end copies sit 5 uV apart at the OTA2 input, so that their
 * output difference gives the gain without differentiating a servo voltage.
+* resonator plates grounded and enabled, the OSR 5 load on INT2
 Xbe_p  vdd 0 be_in be_in be_refp be_refn be_vcm be_ibp vdd 0 vdd 0 0 vdd 0 vdd vdd
-+      be_bit_p be_bitb_p be_dp_p be_dn_p be_dpb_p be_dnb_p  back_end
++      be_bit_p be_bitb_p be_dp_p be_dn_p be_dpb_p be_dnb_p
++       0 0 vdd 0  back_end
 Xbe_n  vdd 0 be_in be_in be_refp be_refn be_vcm be_ibn vdd 0 vdd 0 0 vdd 0 vdd vdd
-+      be_bit_n be_bitb_n be_dp_n be_dn_n be_dpb_n be_dnb_n  back_end
++      be_bit_n be_bitb_n be_dp_n be_dn_n be_dpb_n be_dnb_n
++       0 0 vdd 0  back_end
 
 * The SR latches are held from the bench, since a bistable latch in a DC
 * sweep can stall the operating point.

@@ -9,8 +9,12 @@ Vfe_refp   fe_refp   0  1.40
 Vfe_refn   fe_refn   0  0.40
 Ife_ib     fe_ib     0  10u
 
+* OSR 5 resonator on the Cs1 top plates, INT2 held at VCM. signoff supplies
+* only the cells that a deck instantiates, and drops this file's back_end.
+.include $ROOT/circuit/back_end.sp
 Xfe  vdd 0 fe_vin fe_vin fe_refp fe_refn fe_vcm fe_ib vdd 0 vdd 0
-+    vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd fe_op fe_on  front_end
++    vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd fe_op fe_on tp_fe tn_fe  front_end
+Xrfe  tp_fe tn_fe fe_vcm fe_vcm vdd 0 vdd 0 vdd 0  back_resonator
 
 * summing nodes and outputs held by the bench
 Vfe_sump   xfe.sump  0  DC 0.45  AC 0.5

@@ -50,6 +50,8 @@ SHARED_BLOCKS = (("bias_tree", "bias"), ("clock_gen", "clk"))
 PRODUCT_NAMES = {"power_channel": "channel", "power_mekquadsigma": "mekquadsigma"}
 INSTANCE_SUPPLIES = {"front_end": "vdd_fe", "back_end": "vdd_be", "channel_driver": "vdd_drv",
                      "channel_nor": "vdd_drv", "bias_tree": "vdd_bias", "clock_gen": "vdd_clk"}
+# the top level's mode buffers are booked with the clocks
+TOP_SUPPLIES = {"channel_driver": "vdd_clk"}
 
 
 def supply_nets():
@@ -153,7 +155,8 @@ def supply_differences(copy_text):
                 channel = statement[0].removeprefix("xch")
                 expected = [f"vdd_{suffix}{channel}" for _, suffix in CHANNEL_BLOCKS]
             else:
-                expected = [INSTANCE_SUPPLIES[statement[-1]]] if statement[-1] in INSTANCE_SUPPLIES else None
+                table = {**INSTANCE_SUPPLIES, **TOP_SUPPLIES} if name == "power_mekquadsigma" else INSTANCE_SUPPLIES
+                expected = [table[statement[-1]]] if statement[-1] in table else None
             if supplies != expected:
                 differences.append(f"{name}: {statement[0]} draws from {' '.join(supplies) or 'no supply'}")
     return differences

@@ -57,8 +57,12 @@ Rinn   inn_s   inn  50
 * ---------------------------------------------------------------------------
 * Integrator under test and next stage
 * ---------------------------------------------------------------------------
+* OSR 5 resonator on the Cs1 top plates, INT2 held at VCM. signoff supplies
+* only the cells that a deck instantiates, and drops this file's back_end.
+.include $ROOT/circuit/back_end.sp
 Xfe  vdd 0 inp inn refp refn vcm ib h hb chop chopb p1 p1b p1d p1db
-+    p2 p2b p2d p2db dp dn dpb dnb outp outn  front_end
++    p2 p2b p2d p2db dp dn dpb dnb outp outn tp_fe tn_fe  front_end
+Xrfe  tp_fe tn_fe vcm vcm p1d p2d p2db 0 vdd 0  back_resonator
 
 XS1  outp  p1  ca1  0  sky130_fd_pr__nfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2  outn  p1  ca2  0  sky130_fd_pr__nfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -114,9 +118,9 @@ S5  xfe.cmc   cm0   init 0 fe_init
 * neither is taken.
 .control
 set num_threads=1
-save xfe.tp xfe.bp xfe.tn xfe.bn h outp outn
+save tp_fe xfe.bp tn_fe xfe.bn h outp outn
 tran 0.5n 52.1u 0 5n
-let vcs = v(xfe.bp) - v(xfe.tp) - v(xfe.bn) + v(xfe.tn)
+let vcs = v(xfe.bp) - v(tp_fe) - v(xfe.bn) + v(tn_fe)
 let vout = v(outp) - v(outn)
 meas tran vout_max max vout
 meas tran vout_min min vout

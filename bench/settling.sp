@@ -70,10 +70,15 @@ Rinnb  innb_s  innb  50
 * ---------------------------------------------------------------------------
 * Copy a starts at the swing limit (+0.40 V) and steps down by the full DAC
 * step. Copy b steps up by the full DAC step and ends at the limit.
+* OSR 5 resonator on the Cs1 top plates, INT2 held at VCM. signoff supplies
+* only the cells that a deck instantiates, and drops this file's back_end.
+.include $ROOT/circuit/back_end.sp
 Xfea  vdd 0 inpa inna refp refn vcm iba h hb chop chopb p1 p1b p1d p1db
-+     p2 p2b p2d p2db dx dy dxb dyb outpa outna  front_end
++     p2 p2b p2d p2db dx dy dxb dyb outpa outna tp_fea tn_fea  front_end
+Xrfea  tp_fea tn_fea vcm vcm p1d p2d p2db 0 vdd 0  back_resonator
 Xfeb  vdd 0 inpb innb refp refn vcm ibb h hb chop chopb p1 p1b p1d p1db
-+     p2 p2b p2d p2db dy dx dyb dxb outpb outnb  front_end
++     p2 p2b p2d p2db dy dx dyb dxb outpb outnb tp_feb tn_feb  front_end
+Xrfeb  tp_feb tn_feb vcm vcm p1d p2d p2db 0 vdd 0  back_resonator
 
 * next stage, Ca2 = 1.1 pF per side sampled in phase 1
 XSa1  outpa  p1  capa1  0  sky130_fd_pr__nfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -12,8 +12,10 @@ Vbe_cm    be_vcm   0  0.50
 
 * static copy of the cell
 Ibe_ibc   be_ibc   0  10u
+* resonator plates grounded and enabled, the OSR 5 load on INT2
 Xbe_cell  vdd 0 be_vcm be_vcm be_refn be_refn be_vcm be_ibc vdd 0 vdd 0 0 vdd 0 vdd vdd
-+         be_bitc be_bitbc be_dpc be_dnc be_dpbc be_dnbc  back_end
++         be_bitc be_bitbc be_dpc be_dnc be_dpbc be_dnbc
++       0 0 vdd 0  back_end
 Vbe_vgpc  xbe_cell.vgp  0  0.05
 Vbe_vgnc  xbe_cell.vgn  0  0.05
 Bbe_cmc   xbe_cell.cmfb 0  V = v(xbe_cell.bn)

@@ -24,8 +24,10 @@ Ife_ib     fe_ib     0  10u
 * ---------------------------------------------------------------------------
 * Differential loop
 * ---------------------------------------------------------------------------
+* OSR 5 resonator on the Cs1 top plates, INT2 held at VCM
 Xfe  vdd 0 fe_vin fe_vin fe_refp fe_refn fe_vcm fe_ib vdd 0 0 0
-+    0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd fe_outp fe_outn  front_end
++    0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd fe_outp fe_outn tp_fe tn_fe  front_end
+Xrfe  tp_fe tn_fe fe_vcm fe_vcm 0 vdd 0 0 vdd 0  back_resonator
 
 * injection, 1 V differential
 Vfe_injp   xfe.ga  fe_sum0  DC 0 AC 0.5

@@ -34,7 +34,7 @@ Xclk   vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db stb  clock_gen
 Vsf0   ibf0  ibf0_ch  0
 Vsb0   ibb0  ibb0_ch  0
 Xch    vdd 0 inp inn refp refn vcm ibf0_ch ibb0_ch hd chd
-+      p1 p1b p1d p1db p2 p2b p2d p2db stb bit  channel
++      p1 p1b p1d p1db p2 p2b p2d p2db stb bit vdd 0  channel
 
 * Time step through each strobe. Left to itself ngspice steps over the
 * StrongARM regeneration, which takes about 0.2 ns, and the latch resolves

@@ -15,8 +15,10 @@ Ibe_ib3   be_ib3   0  10u
 * ---------------------------------------------------------------------------
 * Phase 1: input sampling and plate resets
 * ---------------------------------------------------------------------------
+* resonator plates grounded and enabled, the OSR 5 load on INT2
 Xbe_s1  vdd 0 be_in be_in be_refp be_refn be_cm be_ib1 vdd 0 vdd 0 0 vdd 0 vdd vdd
-+       be_bit1 be_bitb1 be_dp1 be_dn1 be_dpb1 be_dnb1  back_end
++       be_bit1 be_bitb1 be_dp1 be_dn1 be_dpb1 be_dnb1
++       0 0 vdd 0  back_end
 
 * ---------------------------------------------------------------------------
 * Phase 2 with BIT held at 1, then at 0
@@ -25,12 +27,14 @@ Xbe_s1  vdd 0 be_in be_in be_refp be_refn be_cm be_ib1 vdd 0 vdd 0 0 vdd 0 vdd v
 Vbe_bit2   be_bit2   0  {vdd}
 Vbe_bitb2  be_bitb2  0  0
 Xbe_s2  vdd 0 be_in be_in be_refp be_refn be_cm be_ib2 0 vdd 0 vdd vdd 0 vdd 0 vdd
-+       be_bit2 be_bitb2 be_dp2 be_dn2 be_dpb2 be_dnb2  back_end
++       be_bit2 be_bitb2 be_dp2 be_dn2 be_dpb2 be_dnb2
++       0 0 vdd 0  back_end
 
 Vbe_bit3   be_bit3   0  0
 Vbe_bitb3  be_bitb3  0  {vdd}
 Xbe_s3  vdd 0 be_in be_in be_refp be_refn be_cm be_ib3 0 vdd 0 vdd vdd 0 vdd 0 vdd
-+       be_bit3 be_bitb3 be_dp3 be_dn3 be_dpb3 be_dnb3  back_end
++       be_bit3 be_bitb3 be_dp3 be_dn3 be_dpb3 be_dnb3
++       0 0 vdd 0  back_end
 
 * capacitor-only nodes pinned near their operating points
 Bbe_cmfb1  xbe_s1.cmfb  0  V = v(xbe_s1.bn)

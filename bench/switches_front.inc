@@ -34,16 +34,18 @@ Ife_ibd   fe_ibd   0  10u
 * ---------------------------------------------------------------------------
 * Phase 1, H and CHOP high
 * ---------------------------------------------------------------------------
+* OSR 5 resonator on the Cs1 top plates, INT2 held at VCM
 Xfe_a  vdd 0 fe_a_inp fe_a_inn fe_refp fe_refn fe_vcm fe_iba vdd 0 vdd 0
-+      vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd fe_a_outp fe_a_outn  front_end
++      vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd fe_a_outp fe_a_outn tp_fe_a tn_fe_a  front_end
+Xrfe_a  tp_fe_a tn_fe_a fe_vcm fe_vcm vdd 0 vdd 0 vdd 0  back_resonator
 Vfe_a_inp   fe_vin   fe_a_inp   0
 Vfe_a_inn   fe_vin   fe_a_inn   0
 Vfe_a_hp    fe_hi    xfe_a.hp   0
 Vfe_a_hn    fe_hi    xfe_a.hn   0
 Vfe_a_bp    fe_vin   xfe_a.bp   0
 Vfe_a_bn    fe_vin   xfe_a.bn   0
-Vfe_a_tp    fe_vtop  xfe_a.tp   0
-Vfe_a_tn    fe_vtop  xfe_a.tn   0
+Vfe_a_tp    fe_vtop  tp_fe_a   0
+Vfe_a_tn    fe_vtop  tn_fe_a   0
 Vfe_a_sump  fe_shi   xfe_a.sump 0
 Vfe_a_sumn  fe_shi   xfe_a.sumn 0
 Vfe_a_ga    fe_vsum  xfe_a.ga   0
@@ -58,7 +60,8 @@ Vfe_a_cmc   xfe_a.nref  xfe_a.cmc  0
 * Phase 1, H and CHOP low
 * ---------------------------------------------------------------------------
 Xfe_b  vdd 0 fe_b_inp fe_b_inn fe_refp fe_refn fe_vcm fe_ibb 0 vdd 0 vdd
-+      vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd fe_b_outp fe_b_outn  front_end
++      vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd fe_b_outp fe_b_outn tp_fe_b tn_fe_b  front_end
+Xrfe_b  tp_fe_b tn_fe_b fe_vcm fe_vcm vdd 0 vdd 0 vdd 0  back_resonator
 Vfe_b_inp   fe_vin   fe_b_inp   0
 Vfe_b_inn   fe_vin   fe_b_inn   0
 Vfe_b_hp    fe_hi    xfe_b.hp   0
@@ -77,12 +80,13 @@ Vfe_b_cmc   xfe_b.nref  xfe_b.cmc  0
 * Phase 2, DP high
 * ---------------------------------------------------------------------------
 Xfe_c  vdd 0 fe_vin0 fe_vin0 fe_c_refp fe_c_refn fe_vcm fe_ibc vdd 0 vdd 0
-+      0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd fe_out0 fe_out0  front_end
++      0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd fe_out0 fe_out0 tp_fe_c tn_fe_c  front_end
+Xrfe_c  tp_fe_c tn_fe_c fe_vcm fe_vcm 0 vdd 0 0 vdd 0  back_resonator
 Vfe_c_refp  fe_vrp   fe_c_refp  0
 Vfe_c_refn  fe_vrn   fe_c_refn  0
 Vfe_c_bp    fe_rplo  xfe_c.bp   0
 Vfe_c_bn    fe_rnhi  xfe_c.bn   0
-Vfe_c_tp    fe_shi   xfe_c.tp   0
+Vfe_c_tp    fe_shi   tp_fe_c   0
 Vfe_c_sump  fe_vsum  xfe_c.sump 0
 Vfe_c_sumn  fe_sum0  xfe_c.sumn 0
 Vfe_c_cmc   xfe_c.nref  xfe_c.cmc  0
@@ -91,12 +95,13 @@ Vfe_c_cmc   xfe_c.nref  xfe_c.cmc  0
 * Phase 2, DN high
 * ---------------------------------------------------------------------------
 Xfe_d  vdd 0 fe_vin0 fe_vin0 fe_d_refp fe_d_refn fe_vcm fe_ibd vdd 0 vdd 0
-+      0 vdd 0 vdd vdd 0 vdd 0 0 vdd vdd 0 fe_out0 fe_out0  front_end
++      0 vdd 0 vdd vdd 0 vdd 0 0 vdd vdd 0 fe_out0 fe_out0 tp_fe_d tn_fe_d  front_end
+Xrfe_d  tp_fe_d tn_fe_d fe_vcm fe_vcm 0 vdd 0 0 vdd 0  back_resonator
 Vfe_d_refp  fe_vrp   fe_d_refp  0
 Vfe_d_refn  fe_vrn   fe_d_refn  0
 Vfe_d_bp    fe_rnhi  xfe_d.bp   0
 Vfe_d_bn    fe_rplo  xfe_d.bn   0
-Vfe_d_tn    fe_shi   xfe_d.tn   0
+Vfe_d_tn    fe_shi   tn_fe_d   0
 Vfe_d_sump  fe_sum0  xfe_d.sump 0
 Vfe_d_sumn  fe_vsum  xfe_d.sumn 0
 Vfe_d_cmc   xfe_d.nref  xfe_d.cmc  0

@@ -60,7 +60,7 @@ XCGB    GCB    VSS    sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
 * ---------------------------------------------------------------------------
 * First integrator
 * ---------------------------------------------------------------------------
-.subckt front_end VDD VSS VINP VINN VREFP VREFN VCM IB H HB CHOP CHOPB P1 P1B P1D P1DB P2 P2B P2D P2DB DP DN DPB DNB OUTP OUTN
+.subckt front_end VDD VSS VINP VINN VREFP VREFN VCM IB H HB CHOP CHOPB P1 P1B P1D P1DB P2 P2B P2D P2DB DP DN DPB DNB OUTP OUTN TP TN
 
 * bias from IB
 XMB0    IB     IB     VDD    VDD  sky130_fd_pr__pfet_01v8  w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58   $ 10 uA from IB, sets VBP

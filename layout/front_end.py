@@ -33,7 +33,7 @@ EXTEND    = 1.2      # dummy plate beyond its capm, holds the shorting vias
 # Nets
 # ---------------------------------------------------------------------------
 PORTS = ("VDD VSS VINP VINN VREFP VREFN VCM IB H HB CHOP CHOPB P1 P1B P1D P1DB "
-         "P2 P2B P2D P2DB DP DN DPB DNB OUTP OUTN").split()
+         "P2 P2B P2D P2DB DP DN DPB DNB OUTP OUTN TP TN").split()
 
 CLOCKS = {"H", "HB", "CHOP", "CHOPB", "P1", "P1B", "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB", "DP", "DN", "DPB", "DNB"}
 TWINS = [("BP", "BN"), ("TP", "TN"), ("HP", "HN"), ("VINP", "VINN"), ("SUMP", "SUMN"), ("GA", "GB"),

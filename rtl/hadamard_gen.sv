@@ -12,14 +12,16 @@
 //
 // osr_sel is sampled on the rising edge. When a sample differs from the last
 // one, the falling edge of that cycle loads column 0 and the next cycle becomes
-// cycle 0 of the new mode, for both h and chop.
+// cycle 0 of the new mode, for both h and chop. mode is the registered sample,
+// which switches the channels' resonators off in OSR 15.
 
 module hadamard_gen (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       osr_sel,
     output logic [3:0] h,
-    output logic       chop
+    output logic       chop,
+    output logic       mode
 );
 
     // ---------------------------------------------------------------------
@@ -42,6 +44,8 @@ module hadamard_gen (
             chop    <= (running & ~restart) ? ~chop : 1'b0;
         end
     end
+
+    assign mode = osr_q;
 
     // ---------------------------------------------------------------------
     // Falling edge: element and column counters

@@ -14,6 +14,7 @@ module mekquadsigma_logic (
     input  logic [15:0]        offset3,
     output logic [3:0]         h,
     output logic               chop,
+    output logic               mode,
     output logic [19:0]        dout,
     output logic               dvalid
 );
@@ -23,7 +24,8 @@ module mekquadsigma_logic (
         .rst_n   (rst_n),
         .osr_sel (osr_sel),
         .h       (h),
-        .chop    (chop)
+        .chop    (chop),
+        .mode    (mode)
     );
 
     reconstruct reconstruction (

@@ -9,9 +9,10 @@ module hadamard_tb;
     logic       osr_sel = 1'b0;
     logic [3:0] h;
     logic       chop;
+    logic       mode;
     int         cycle = 0;
 
-    hadamard_gen dut (.clk(clk), .rst_n(rst_n), .osr_sel(osr_sel), .h(h), .chop(chop));
+    hadamard_gen dut (.clk(clk), .rst_n(rst_n), .osr_sel(osr_sel), .h(h), .chop(chop), .mode(mode));
 
     always #100 clk = ~clk;
 
