@@ -28,19 +28,19 @@ def dc_blocks(folder, header, netlist, vdd):
     """The DC subset of the block simulations: OTA gains, offsets, capacitor ratios."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cs_ci, a2, b2, leak2 = capacitor_ratios(Path(netlist).read_text())
+    cs_ci, a2, b2, leak2, g = capacitor_ratios(Path(netlist).read_text())
     (levels1, gain1), (levels2, gain2), cpu = simulate_gains(folder, header, netlist, vdd)
     settled = (np.array([0.0, 1.0]), np.zeros(2))
     still = (np.array([0.0, 1.8]), np.zeros((2, 2, 2)))
     corner = CornerBlocks(levels1, gain1, levels2, gain2, *settled, *still, (0.0, 0.0),
-                          cs_ci, a2, b2, leak2, cpu)
+                          cs_ci, a2, b2, leak2, g, cpu)
     channels = simulate_channels(folder, header, netlist, vdd)
     return corner, channels
 
 
-def dc_mean(vin, osr_sel, corner, channels, outputs=DC_OUTPUTS, seed=SEED):
+def dc_mean(vin, osr_sel, corner, channels, outputs=DC_OUTPUTS, seed=SEED, mode=None):
     """Reconstructed mean of a DC input, full-scale units, over whole Hadamard periods."""
-    mode = MODES[osr_sel]
+    mode = MODES[osr_sel] if mode is None else mode
     clocks = outputs * mode.osr + 200
     conversion = convert(np.full(clocks, float(vin)), mode.osr, corner, channels, seed)
     result = reconstruct(conversion.bits, mode)

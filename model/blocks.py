@@ -38,6 +38,7 @@ class CornerBlocks:
     a2: float                   # Ca2/Ci2
     b2: float                   # Cb2/Ci2
     leak2: float                # (Ca2 + Cb2)/Ci2
+    g: float = None             # Cg/Ci1, None when the netlist has no resonator
     cpu_seconds: dict = field(default_factory=dict)
 
     @property
@@ -136,11 +137,19 @@ def _deck(folder, name, header, netlist, vdd, inc, options="", before=(), after=
 
 
 def capacitor_ratios(netlist_text):
-    cs_ci = capacitance(netlist_text, "front_end", "bp", "tp") / capacitance(netlist_text, "front_end", "sump", "outp")
+    """Cs1/Ci1, a2, b2, the INT2 leak ratio and g, the last None without Cg."""
+    ci1 = capacitance(netlist_text, "front_end", "sump", "outp")
+    cs_ci = capacitance(netlist_text, "front_end", "bp", "tp") / ci1
     ci2 = capacitance(netlist_text, "back_end", "vgp", "outp")
     ca2 = capacitance(netlist_text, "back_end", "topp", "sampp")
     cb2 = capacitance(netlist_text, "back_end", "topp", "dacp")
-    return cs_ci, ca2 / ci2, cb2 / ci2, (ca2 + cb2) / ci2
+
+    # An OSR 15 run needs no resonator. An OSR 5 run refuses g = None.
+    try:
+        g = capacitance(netlist_text, "back_end", "tp", "resp") / ci1
+    except SpiceError:
+        g = None
+    return cs_ci, ca2 / ci2, cb2 / ci2, (ca2 + cb2) / ci2, g
 
 
 def simulate_gains(folder, header, netlist, vdd):
@@ -161,7 +170,7 @@ def simulate_gains(folder, header, netlist, vdd):
 
 def simulate_corner(folder, header, netlist, vdd):
     netlist_text = open(netlist).read()
-    cs_ci, a2, b2, leak2 = capacitor_ratios(netlist_text)
+    cs_ci, a2, b2, leak2, g = capacitor_ratios(netlist_text)
     (levels1, gain1), (levels2, gain2), cpu = simulate_gains(folder, header, netlist, vdd)
 
     _, cpu["settling"] = run(_deck(folder, "settling", header, netlist, vdd, "model_settling.inc", "reltol=1e-4"))
@@ -176,7 +185,7 @@ def simulate_corner(folder, header, netlist, vdd):
         raise SpiceError(f"the noise analysis gave {noise}")
 
     return CornerBlocks(levels1, gain1, levels2, gain2, steps, residues, path_levels, tau,
-                        tuple(noise), cs_ci, a2, b2, leak2, cpu)
+                        tuple(noise), cs_ci, a2, b2, leak2, g, cpu)
 
 
 def simulate_channels(folder, header, netlist, vdd):

@@ -101,6 +101,7 @@ def main():
     print(f"noise_estimate_uv = {1e6 * corner.noise_fs:.2f}")
     print(f"cap_ratio_a2 = {corner.a2:.6f}")
     print(f"cap_ratio_b2 = {corner.b2:.6f}")
+    print(f"cap_ratio_g = {corner.g:.6f}")
     print(f"swing_int1_peak_v = {peaks[0]:.4f}")
     print(f"swing_int2_peak_v = {peaks[1]:.4f}")
     print(f"spice_cpu_s = {sum(spice_cpu.values()):.1f}")

@@ -2,12 +2,13 @@
 # ideal.py    ideal-block SNDR and theory gap
 # ---------------------------------------------------------------------------
 import argparse
+from dataclasses import replace
 
 import numpy as np
 
-from .loop import convert
+from .loop import A2, G, convert, resonator_for
 from .measure import spectrum
-from .reconstruct import FCLK, MODES, TAP_FRACTION, Mode, reconstruct
+from .reconstruct import FCLK, MODES, TAP_FRACTION, reconstruct
 from .theory import sqnr
 
 AMPLITUDE = 0.5
@@ -27,28 +28,31 @@ def tone(osr, frequency, outputs=OUTPUTS, phase=PHASE):
     return AMPLITUDE * np.cos(2 * np.pi * frequency / FCLK * np.arange(clocks) + phase)
 
 
-def ideal_sndr(osr_sel, phase=PHASE):
-    mode = MODES[osr_sel]
+def ideal_sndr(osr_sel, phase=PHASE, g=None, mode=None):
+    """Figures of one record. g and mode default to those of the mode as built."""
+    mode = MODES[osr_sel] if mode is None else mode
     frequency = ROW_FREQUENCY[osr_sel]
-    result = reconstruct(convert(tone(mode.osr, frequency, phase=phase), mode.osr), mode)
+    result = reconstruct(convert(tone(mode.osr, frequency, phase=phase), mode.osr, g=g), mode)
     return spectrum(result.volts[result.fill:], mode.output_rate, frequency)
 
 
 def theory_gaps(phases=PHASES):
     """Simulated and predicted SQNR for 1, 2 and 4 channels, plain sinc-cubed.
 
+    Each mode runs with its own resonator, in the loop and in the theory.
     Returns {(osr, order): (simulated figure of each phase, theory)}.
     """
     gaps = {}
     for osr_sel, frequency in ROW_FREQUENCY.items():
-        plain = Mode(MODES[osr_sel].osr, MODES[osr_sel].delay, (2 ** TAP_FRACTION,))
+        plain = replace(MODES[osr_sel], taps=(2 ** TAP_FRACTION,))
+        resonance = resonator_for(plain.osr) * A2
         for order in (1, 2, 4):
             measured = []
             for phase in phases:
                 x = tone(plain.osr, frequency, phase=phase)
                 result = reconstruct(convert(x, plain.osr, order=order), plain)
                 measured.append(spectrum(result.volts[result.fill:], plain.output_rate, frequency).sndr_db)
-            gaps[(plain.osr, order)] = (measured, sqnr(plain, frequency, AMPLITUDE, order))
+            gaps[(plain.osr, order)] = (measured, sqnr(plain, frequency, AMPLITUDE, order, resonance=resonance))
     return gaps
 
 
@@ -79,12 +83,17 @@ def main():
         print(f"sqnr_error_osr{osr}_{order}ch_db = {gaps_of_phases.max():.2f}")
         print(f"sqnr_error_osr{osr}_{order}ch_mean_db = {abs(np.mean(measured) - predicted):.2f}")
 
+    # as built, then the other resonator setting for comparison
     for osr_sel, name in ((0, "osr5"), (1, "osr15")):
         figures = [ideal_sndr(osr_sel, phase) for phase in PHASES]
         sndr = [figure.sndr_db for figure in figures]
         print(f"ideal_sndr_{name}_db = {min(sndr):.2f}")
         print(f"ideal_sndr_{name}_mean_db = {np.mean(sndr):.2f}")
         print(f"ideal_sfdr_{name}_db = {min(figure.sfdr_db for figure in figures):.2f}")
+    for osr_sel, name, g, label in ((0, "osr5", 0.0, "plain"), (1, "osr15", G, "resonator")):
+        sndr = [ideal_sndr(osr_sel, phase, g=g).sndr_db for phase in PHASES]
+        print(f"ideal_sndr_{name}_{label}_db = {min(sndr):.2f}")
+        print(f"ideal_sndr_{name}_{label}_mean_db = {np.mean(sndr):.2f}")
 
 
 if __name__ == "__main__":

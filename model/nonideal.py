@@ -7,8 +7,9 @@ import numpy as np
 
 from .blocks import INPUT_CM, ChannelBlocks, CornerBlocks
 from .hadamard import elements
-from .loop import A1, A2, B2, RAIL
+from .loop import A1, A2, B2, RAIL, resonator_for
 from .reconstruct import FCLK
+from .spice import BenchError
 
 GRID = 161
 
@@ -24,6 +25,7 @@ class ChannelLoop:
     grid_low: float
     grid_step: float
     residue: tuple        # settling share, e0 + e1 * |step|
+    g: float = 0.0        # resonator, INT1 step per volt of the new INT2 state
     rail: float = RAIL
 
 
@@ -33,27 +35,37 @@ def _poles(levels, gains, ratio, grid):
     return tuple(1.0 / (1.0 + ratio / (gain + 1.0)))
 
 
-def channel_loops(corner, channels):
+def resonator(corner, osr):
+    """g of the corner in this mode. OSR 15 switches the resonator off."""
+    if resonator_for(osr) == 0.0:
+        return 0.0
+    if corner.g is None:
+        raise BenchError(f"the netlist holds no resonator capacitor, which OSR {osr} needs")
+    return corner.g
+
+
+def channel_loops(corner, channels, osr):
+    g = resonator(corner, osr)
     grid = np.linspace(-RAIL, RAIL, GRID)
     leak1 = _poles(corner.ota1_levels, corner.ota1_gain, corner.cs_ci, grid)
     leak2 = _poles(corner.ota2_levels, corner.ota2_gain, corner.leak2, grid)
     steps, shares = corner.settle_steps, corner.settle_residue
     slope = (shares[-1] - shares[0]) / (steps[-1] - steps[0]) if steps[-1] > steps[0] else 0.0
     residue = (max(shares[0] - slope * steps[0], 0.0), slope)
-    return [ChannelLoop(float(dac), corner.a2, corner.b2, leak1, leak2, -RAIL, grid[1] - grid[0], residue)
+    return [ChannelLoop(float(dac), corner.a2, corner.b2, leak1, leak2, -RAIL, grid[1] - grid[0], residue, g)
             for dac in channels.dac]
 
 
-def ideal_loops(order=4):
+def ideal_loops(order=4, g=0.0):
     flat = (1.0,) * GRID
-    return [ChannelLoop(A1, A2, B2, flat, flat, -RAIL, 2 * RAIL / (GRID - 1), (0.0, 0.0))] * order
+    return [ChannelLoop(A1, A2, B2, flat, flat, -RAIL, 2 * RAIL / (GRID - 1), (0.0, 0.0), g)] * order
 
 
 def modulate(s, loop, record_states=False):
     """One channel from its sampled input s in full-scale units, one value a clock."""
     clocks = len(s)
     bits = np.empty(clocks, dtype=np.int8)
-    dac, a2, b2, rail = loop.dac, loop.a2, loop.b2, loop.rail
+    dac, a2, b2, g, rail = loop.dac, loop.a2, loop.b2, loop.g, loop.rail
     leak1, leak2 = loop.leak1, loop.leak2
     low, inverse, top = loop.grid_low, 1.0 / loop.grid_step, len(leak1) - 1
     fixed, growth = loop.residue
@@ -68,7 +80,7 @@ def modulate(s, loop, record_states=False):
         i1 = min(max(int((v1 - low) * inverse + 0.5), 0), top)
         v2 = leak2[i2] * v2 + a2 * v1 - b2 * y
         step = dac * (value - y)
-        v1 = leak1[i1] * v1 + step * (1.0 - fixed - growth * abs(step))
+        v1 = leak1[i1] * v1 + step * (1.0 - fixed - growth * abs(step)) - g * v2
 
         v1 = rail if v1 > rail else (-rail if v1 < -rail else v1)
         v2 = rail if v2 > rail else (-rail if v2 < -rail else v2)
@@ -117,7 +129,7 @@ def convert(x, osr, corner, channels, seed, offsets=True):
     """Bits of all four channels for input x, with seeded noise sized from .noise."""
     rows = elements(osr, len(x))
     inputs = sampled(x, rows, corner)
-    loops = channel_loops(corner, channels)
+    loops = channel_loops(corner, channels, osr)
     generator = np.random.default_rng(seed)
     bits = np.empty(rows.shape, dtype=np.int8)
     peaks = [0.0, 0.0]

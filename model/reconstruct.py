@@ -13,7 +13,7 @@ CIC registers      20       wrap-around two's complement, input +1/-1 per bit
 CIC output c       20       sum of the sinc-cubed taps, (OSR*M)**3 at full scale
 channel word s     21       round(c * GAIN / 2**20), LSB 2**-19 of full scale
 offset word        16       two's complement, LSB 2**-19 FS (range +-62.5 mV)
-equalizer taps     18       two's complement, 16 fractional bits
+equalizer taps     19       two's complement, 16 fractional bits
 equalizer out      22       round(sum(tap * s) / 2**16), LSB 2**-19 FS
 channel sum        24       sum of the four demodulated words
 DOUT               20       sum saturated to [-2**19, 2**19 - 1], LSB 2**-19 V
@@ -48,6 +48,8 @@ class Mode:
     osr: int
     delay: int
     taps: tuple = field(default=(2 ** TAP_FRACTION,))
+    word_gain: int = None       # None takes the plain sinc-cubed scale
+    loop_gain: float = 1.0      # DC gain of the loop ahead of it
 
     # sinc-cubed taps
     @property
@@ -61,6 +63,8 @@ class Mode:
 
     @property
     def gain(self):
+        if self.word_gain is not None:
+            return self.word_gain
         return int(round(2 ** (FRACTION + GAIN_SHIFT) / self.box ** 3))
 
     # alignment of outputs to samples
@@ -96,16 +100,26 @@ class Mode:
 
 
 # Equalizer taps come from model.design on the ideal loop at the row
-# frequencies: OSR 5 flat to 125 kHz, OSR 15 flat to 25 kHz and held at
-# unity gain above it. Both give unity DC gain after demodulation. The OSR 5
-# taps do not sum to 2**16, because with delay 3 the comb spans three outputs
-# and channels 1 to 3 pass a little DC through their rows.
+# frequencies, OSR 5 flat to 125 kHz and OSR 15 flat to 25 kHz. Both give
+# unity DC gain after demodulation with the plain sinc-cubed scale. The
+# OSR 5 taps do not sum to 2**16, because with delay 3 the comb spans three
+# outputs and channels 1 to 3 pass a little DC through their rows.
+#
+# The OSR 5 resonator lowers the loop's DC gain, so that mode takes a word
+# gain 1.23 % above the plain scale. It is the plain scale over the ideal
+# loop's DC reading, 0.987806, a least-squares slope over 121 DC levels
+# from -0.3 to +0.3 FS, 40000 outputs each (model.design.loop_gains). The
+# loop gain beside it is channel 0's own share of that loss, which the
+# expected channel words take. Both move with g and must be derived again
+# when Cg changes.
 MODES = {
     0: Mode(osr=5, delay=3,
-            taps=(-13249, -993, 24861, 8937, 28044, 15424, 14340, 2886, -12645)),
+            taps=(-13249, -993, 24861, 8937, 28044, 15424, 14340, 2886, -12645),
+            word_gain=164901490, loop_gain=0.988876),
     1: Mode(osr=15, delay=4,
-            taps=(-2526, -2595, -1898, -91, 1174, 1992, 2504, 69469,
-                  2345, 1758, 846, -388, -2106, -2559, -2389)),
+            taps=(19302, -15406, -16228, -14547, 58419, -31174, -29200, -19857,
+                  113996, -32200, -15787, -7664, 131366, -59212, -32464, -21902,
+                  101843, -57236, -26642, -15904, 59680, -23646)),
 }
 
 
@@ -190,9 +204,11 @@ def _tap_weights(mode, order=4):
     """Weights of every input sample in one output, as (lag, column shift, weight).
 
     The lag is counted in clocks from the input sample to the output clock.
-    The weights hold the real integer gain and taps, rounding excepted.
+    The weights hold the real integer taps and word gain, rounding excepted.
+    A word gain that makes up for the loop's DC gain is taken together with
+    that loop gain, so the weights describe the converter.
     """
-    cic_taps = mode.cic_taps * mode.gain / 2.0 ** (GAIN_SHIFT + FRACTION)
+    cic_taps = mode.cic_taps * mode.gain * mode.loop_gain / 2.0 ** (GAIN_SHIFT + FRACTION)
     equalizer = np.asarray(mode.taps, dtype=float) / 2.0 ** TAP_FRACTION
     lags = []
     shifts = []
@@ -263,6 +279,7 @@ def linear_words(u, mode):
     u = np.asarray(u, dtype=float)
     count = (len(u) - mode.phase + mode.osr - 1) // mode.osr
     filtered = np.convolve(u, mode.cic_taps)[:len(u)]
-    words = filtered[mode.clock_of(np.arange(count))] * mode.gain / 2.0 ** (GAIN_SHIFT + FRACTION)
+    scale = mode.gain * mode.loop_gain / 2.0 ** (GAIN_SHIFT + FRACTION)
+    words = filtered[mode.clock_of(np.arange(count))] * scale
     equalizer = np.asarray(mode.taps, dtype=float) / 2.0 ** TAP_FRACTION
     return np.convolve(words, equalizer)[:count]

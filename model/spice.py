@@ -101,13 +101,19 @@ def read_waves(path, columns):
 # ---------------------------------------------------------------------------
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
+# Nominal kit values of cap_mim_m3_1
+MIM_AREA = 2.0          # fF/um2
+MIM_PERIMETER = 0.19    # fF/um
+MIM_BIAS = -0.025       # um on each of w and l
+
 
 def _subcircuits(text):
     """Ports and instance lines of every subcircuit, in lower case."""
     circuits = {}
     name = None
     for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.lower().split()
+        # an inline comment starts at a $ after white space
+        words = re.split(r"\s\$", line, maxsplit=1)[0].lower().split()
         if not words or words[0].startswith("*"):
             continue
         if words[0] == ".subckt":
@@ -120,16 +126,19 @@ def _subcircuits(text):
     return circuits
 
 
-def _area(words):
+def _unit(words):
+    """Nominal capacitance of one MIM instance, fF."""
     values = dict(word.split("=", 1) for word in words if "=" in word)
     try:
-        return float(values["w"]) * float(values["l"])
+        width = float(values["w"]) + MIM_BIAS
+        length = float(values["l"]) + MIM_BIAS
     except (KeyError, ValueError):
         raise SpiceError(f"MIM capacitor without plain w and l: {' '.join(words)}") from None
+    return MIM_AREA * width * length + MIM_PERIMETER * 2 * (width + length)
 
 
 def _capacitors(circuits, name, nodes=None):
-    """(top, bottom, area) of every MIM unit below a subcircuit, in its own net names."""
+    """(top, bottom, fF) of every MIM unit below a subcircuit, in its own net names."""
     found = []
     for words in circuits[name][1]:
         positional = [word for word in words if "=" not in word]
@@ -138,23 +147,25 @@ def _capacitors(circuits, name, nodes=None):
         if nodes is not None:
             pins = [nodes.get(pin, pin) for pin in pins]
         if model == MIM:
-            found.append((pins[0], pins[1], _area(words)))
+            found.append((pins[0], pins[1], _unit(words)))
         elif model in circuits:
             found += _capacitors(circuits, model, dict(zip(circuits[model][0], pins)))
     return found
 
 
 def capacitance(netlist_text, cell, first, second):
-    """Total MIM area between two nets of a cell, summed over its units.
+    """Nominal MIM capacitance between two nets of a cell, fF, summed over its units.
 
-    Units of one size carry the same edge correction, so ratios of these
-    sums are the capacitor ratios.
+    Each unit takes the kit's perimeter term, so units of different sizes
+    (Cg against the Ci1 units) compare at nominal values. The kit's high and
+    low capacitor corners move such a ratio by about 1.3 %, while ratios of
+    equal units do not move.
     """
     circuits = _subcircuits(netlist_text)
     if cell not in circuits:
         raise SpiceError(f"the netlist holds no subcircuit {cell}")
     pair = {first.lower(), second.lower()}
-    total = sum(area for top, bottom, area in _capacitors(circuits, cell) if {top, bottom} == pair)
+    total = sum(value for top, bottom, value in _capacitors(circuits, cell) if {top, bottom} == pair)
     if total == 0:
         raise SpiceError(f"no MIM capacitor between {first} and {second} in {cell}")
     return total

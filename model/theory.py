@@ -7,8 +7,11 @@ The quantizer input of each channel is split into its signal part s and its
 noise part n. The one-bit quantizer is modelled as a signal gain Ks, a noise
 gain Kn and white error e of power sigma_e^2, so that
 
-    NTF = (1 - z^-1)^2 / D(Kn),   STF = Ks z^-2 / D(Ks),
-    D(k) = 1 - 2(1-k) z^-1 + (1-k) z^-2.
+    NTF = N / D(Kn),   STF = Ks z^-2 / D(Ks),
+    N = 1 - (2-r) z^-1 + z^-2,   D(k) = 1 - (2(1-k) - r) z^-1 + (1-k) z^-2,
+
+where r = g*a2 is the resonator term (zero without it), which puts the
+zeros of N on the unit circle at cos(theta) = 1 - r/2.
 
 With the loop normalized by a1*a2 the quantizer input is s = u z^-2 / D(Ks)
 plus n = e (NTF - 1) / Kn. The three unknowns follow from the output power
@@ -53,39 +56,40 @@ OMEGA = np.linspace(0.0, np.pi, GRID)
 # ---------------------------------------------------------------------------
 # Linear loop
 # ---------------------------------------------------------------------------
-def _denominator(k):
-    return [1.0, -2.0 * (1.0 - k), 1.0 - k]
+def _denominator(k, resonance=0.0):
+    return [1.0, -2.0 * (1.0 - k) + resonance, 1.0 - k]
 
 
-def noise_transfer(k, omega):
+def noise_transfer(k, omega, resonance=0.0):
     z1 = np.exp(-1j * np.asarray(omega))
-    return (1 - z1) ** 2 / np.polyval(_denominator(k)[::-1], z1)
+    numerator = 1 - (2.0 - resonance) * z1 + z1 ** 2
+    return numerator / np.polyval(_denominator(k, resonance)[::-1], z1)
 
 
-def _feedback_power(k):
+def _feedback_power(k, resonance=0.0):
     """Power gain from e to n, times Kn squared."""
-    return np.mean(np.abs(noise_transfer(k, OMEGA) - 1) ** 2)
+    return np.mean(np.abs(noise_transfer(k, OMEGA, resonance) - 1) ** 2)
 
 
-def _feedback_taps(k):
+def _feedback_taps(k, resonance=0.0):
     impulse = np.zeros(FEEDBACK_TAPS)
     impulse[0] = 1.0
-    return lfilter([0.0, -2.0, 1.0], _denominator(k), impulse)
+    return lfilter([0.0, -2.0, 1.0], _denominator(k, resonance), impulse)
 
 
 # ---------------------------------------------------------------------------
 # Quantizer gains
 # ---------------------------------------------------------------------------
-def _gaussian_gains(s, sigma, k, error):
+def _gaussian_gains(s, sigma, k, error, resonance):
     noise = np.sqrt(2 / np.pi) / sigma * np.mean(np.exp(-s ** 2 / (2 * sigma ** 2)))
     signal = np.mean(s * erf(s / (np.sqrt(2) * sigma))) / np.mean(s ** 2)
     return signal, noise
 
 
-def _uniform_gains(s, sigma, k, error):
+def _uniform_gains(s, sigma, k, error, resonance):
     # n is the sum of uniform errors weighted by the feedback taps. Its law
     # comes from the product of their characteristic functions.
-    weights = _feedback_taps(k) * np.sqrt(3 * error)
+    weights = _feedback_taps(k, resonance) * np.sqrt(3 * error)
     support = np.abs(weights).sum()
     step = 4.4 * support / LAW_POINTS
     grid = (np.arange(LAW_POINTS) - LAW_POINTS // 2) * step
@@ -104,7 +108,7 @@ def _uniform_gains(s, sigma, k, error):
 LAWS = {"uniform": _uniform_gains, "gaussian": _gaussian_gains}
 
 
-def quantizer(u, law="uniform"):
+def quantizer(u, law="uniform", resonance=0.0):
     """Signal gain, noise gain and error power for one channel input u.
 
     u is the modulated input, one value a clock. The first SETTLE clocks only
@@ -113,11 +117,11 @@ def quantizer(u, law="uniform"):
     gains = LAWS[law]
 
     def solve(signal_gain, noise_gain):
-        s = lfilter([0.0, 0.0, 1.0], _denominator(signal_gain), u)[SETTLE:]
-        feedback = _feedback_power(noise_gain)
+        s = lfilter([0.0, 0.0, 1.0], _denominator(signal_gain, resonance), u)[SETTLE:]
+        feedback = _feedback_power(noise_gain, resonance)
         error = (1 - np.mean((signal_gain * s) ** 2)) / (1 + feedback)
         sigma = np.sqrt(error * feedback) / noise_gain
-        return gains(s, sigma, noise_gain, error), error
+        return gains(s, sigma, noise_gain, error, resonance), error
 
     solution = root(lambda k: np.subtract(solve(*k)[0], k), [0.6, 0.6], tol=1e-9)
     if not solution.success:
@@ -148,12 +152,12 @@ def kept_bins(mode, frequency, outputs=OUTPUTS):
     return kept
 
 
-def channel_noise(mode, noise_gain, error, row, order, kept):
+def channel_noise(mode, noise_gain, error, row, order, kept, resonance=0.0):
     """Measured noise power of one demodulated channel, FS units squared."""
     outputs = len(kept)
     clocks = outputs * mode.osr
     theta = 2 * np.pi * np.arange(clocks) / clocks
-    shaped = error * np.abs(noise_transfer(noise_gain, theta)
+    shaped = error * np.abs(noise_transfer(noise_gain, theta, resonance)
                             * np.fft.fft(reconstruction_taps(mode), clocks)) ** 2
 
     # decimation folds the clock-rate spectrum onto the output bins
@@ -166,7 +170,7 @@ def channel_noise(mode, noise_gain, error, row, order, kept):
     return spread[kept].sum() / outputs
 
 
-def sqnr(mode, frequency, amplitude, order, law="uniform"):
+def sqnr(mode, frequency, amplitude, order, law="uniform", resonance=0.0):
     rows = sylvester(order)
     clocks = np.arange(SETTLE + CLOCKS)
     x = amplitude * np.cos(2 * np.pi * frequency / FCLK * clocks)
@@ -175,7 +179,7 @@ def sqnr(mode, frequency, amplitude, order, law="uniform"):
 
     noise = 0.0
     for channel in range(order):
-        _, noise_gain, error = quantizer(x * elements[channel], law)
-        noise += channel_noise(mode, noise_gain, error, rows[channel], order, kept)
+        _, noise_gain, error = quantizer(x * elements[channel], law, resonance)
+        noise += channel_noise(mode, noise_gain, error, rows[channel], order, kept, resonance)
     signal = amplitude ** 2 / 2 * abs(signal_response(mode, frequency, order)) ** 2
     return 10 * np.log10(signal / noise)

@@ -26,11 +26,11 @@ module reconstruct (
     localparam int CHANNELS   = 4;
     localparam int CIC_WIDTH  = 20;
     localparam int WORD_WIDTH = 21;
-    localparam int TAP_WIDTH  = 18;
+    localparam int TAP_WIDTH  = 19;
     localparam int ACC_WIDTH  = 38;
     localparam int EQ_WIDTH   = 22;
     localparam int SUM_WIDTH  = 24;
-    localparam int TAPS       = 15;
+    localparam int TAPS       = 22;
 
     localparam logic signed [SUM_WIDTH-1:0] DOUT_MAX = 24'sd524287;
     localparam logic signed [SUM_WIDTH-1:0] DOUT_MIN = -24'sd524288;
@@ -41,8 +41,8 @@ module reconstruct (
     // osr_sel low is OSR 5 with comb delay 3, high is OSR 15 with delay 4.
     // The comb input is taken three clocks after the sample that the
     // reference decimates, because the integrators are pipelined. Output n is
-    // demodulated with column n + 3 in both modes, the Hadamard column of the
-    // equalizer's centre tap.
+    // demodulated with the Hadamard column of the equalizer's centre tap,
+    // n + 3 at OSR 5 (nine taps) and n at OSR 15 (22 taps).
     logic                        mode;
     logic [3:0]                  last_tick;
     logic [3:0]                  decimate_tick;
@@ -50,40 +50,47 @@ module reconstruct (
 
     assign last_tick     = mode ? 4'd14         : 4'd4;
     assign decimate_tick = mode ? 4'd10         : 4'd3;
-    assign first_column  = 2'd3;
+    assign first_column  = mode ? 2'd0          : 2'd3;
 
     function automatic logic signed [TAP_WIDTH-1:0] tap(input logic long, input logic [4:0] index);
         tap = '0;
         if (long) begin
             case (index)
-                5'd0:  tap = -18'sd2526;
-                5'd1:  tap = -18'sd2595;
-                5'd2:  tap = -18'sd1898;
-                5'd3:  tap = -18'sd91;
-                5'd4:  tap =  18'sd1174;
-                5'd5:  tap =  18'sd1992;
-                5'd6:  tap =  18'sd2504;
-                5'd7:  tap =  18'sd69469;
-                5'd8:  tap =  18'sd2345;
-                5'd9:  tap =  18'sd1758;
-                5'd10: tap =  18'sd846;
-                5'd11: tap = -18'sd388;
-                5'd12: tap = -18'sd2106;
-                5'd13: tap = -18'sd2559;
-                5'd14: tap = -18'sd2389;
+                5'd0:  tap =  19'sd19302;
+                5'd1:  tap = -19'sd15406;
+                5'd2:  tap = -19'sd16228;
+                5'd3:  tap = -19'sd14547;
+                5'd4:  tap =  19'sd58419;
+                5'd5:  tap = -19'sd31174;
+                5'd6:  tap = -19'sd29200;
+                5'd7:  tap = -19'sd19857;
+                5'd8:  tap =  19'sd113996;
+                5'd9:  tap = -19'sd32200;
+                5'd10: tap = -19'sd15787;
+                5'd11: tap = -19'sd7664;
+                5'd12: tap =  19'sd131366;
+                5'd13: tap = -19'sd59212;
+                5'd14: tap = -19'sd32464;
+                5'd15: tap = -19'sd21902;
+                5'd16: tap =  19'sd101843;
+                5'd17: tap = -19'sd57236;
+                5'd18: tap = -19'sd26642;
+                5'd19: tap = -19'sd15904;
+                5'd20: tap =  19'sd59680;
+                5'd21: tap = -19'sd23646;
                 default: tap = '0;
             endcase
         end else begin
             case (index)
-                5'd0:  tap = -18'sd13249;
-                5'd1:  tap = -18'sd993;
-                5'd2:  tap =  18'sd24861;
-                5'd3:  tap =  18'sd8937;
-                5'd4:  tap =  18'sd28044;
-                5'd5:  tap =  18'sd15424;
-                5'd6:  tap =  18'sd14340;
-                5'd7:  tap =  18'sd2886;
-                5'd8:  tap = -18'sd12645;
+                5'd0:  tap = -19'sd13249;
+                5'd1:  tap = -19'sd993;
+                5'd2:  tap =  19'sd24861;
+                5'd3:  tap =  19'sd8937;
+                5'd4:  tap =  19'sd28044;
+                5'd5:  tap =  19'sd15424;
+                5'd6:  tap =  19'sd14340;
+                5'd7:  tap =  19'sd2886;
+                5'd8:  tap = -19'sd12645;
                 default: tap = '0;
             endcase
         end
@@ -118,12 +125,12 @@ module reconstruct (
     // lane         channel in the gain multiplier, 4 loads the equalizer, 7 idle
     // pair         equalizer slot pair, 15 idle
     // decimations  comb inputs since cycle 0, up to 4
-    // filled       history words since cycle 0, up to 15
+    // filled       history words since cycle 0, up to 22
     logic [3:0] tick;
     logic [2:0] lane;
     logic [3:0] pair;
     logic [2:0] decimations;
-    logic [3:0] filled;
+    logic [4:0] filled;
     logic       decimate;
     logic       load;
     logic       window_done;
@@ -164,8 +171,8 @@ module reconstruct (
             if (decimate && decimations != 3'd4)
                 decimations <= decimations + 3'd1;
 
-            if (load && filled != 4'd15)
-                filled <= filled + 4'd1;
+            if (load && filled != 5'(TAPS))
+                filled <= filled + 5'd1;
 
             if (load)
                 pair <= 4'd0;
@@ -185,8 +192,9 @@ module reconstruct (
     // ---------------------------------------------------------------------
     // Each channel's multiplier takes two taps a clock: the even slot in the
     // high phase, captured on the falling edge, and the odd slot in the low
-    // phase. That gives the nine OSR 5 taps in five clocks with four
-    // multipliers instead of eight. Those paths have half a period, 100 ns.
+    // phase. That gives the nine OSR 5 taps in five clocks and the 22 OSR 15
+    // taps in eleven of fifteen, with four multipliers instead of eight.
+    // Those paths have half a period, 100 ns.
     //
     // The comb and history registers are not cleared on a restart. Words not
     // yet written since cycle 0 are read as zero instead, which saves a clear
@@ -215,7 +223,7 @@ module reconstruct (
 
     assign low_phase   = (toggle_rise == toggle_fall);
     assign slot        = {pair, low_phase};
-    assign slot_filled = (slot < 5'(filled));
+    assign slot_filled = (slot < filled);
     assign tap_now     = tap(mode, slot);
 
     for (genvar ch = 0; ch < CHANNELS; ch++) begin : channel
@@ -240,14 +248,16 @@ module reconstruct (
     // ---------------------------------------------------------------------
     // Gain scaling and offset words
     // ---------------------------------------------------------------------
-    // The gains round(2**39 / (OSR * delay)**3) are 2545166 at OSR 15 and
-    // 162890612 = 64 * 2545166 - 12 at OSR 5, so both modes share one
-    // constant multiplier, written out in canonic signed digits. It serves
-    // the four channels in the four clocks after each decimation.
+    // The OSR 15 gain is round(2**39 / 60**3) = 2545166. The OSR 5 gain is
+    // 164901490, 1.23 % above round(2**39 / 15**3), which makes up for the DC
+    // gain that the resonator takes from the loop (model.reconstruct). Both
+    // are constant multipliers in canonic signed digits. The multiplier
+    // serves the four channels in the four clocks after each decimation.
     logic signed [15:0]           offset [CHANNELS];
     logic signed [CIC_WIDTH-1:0]  scale_in;
-    logic signed [48:0]           scale_term;
-    logic signed [48:0]           correction;
+    logic signed [48:0]           wide;
+    logic signed [48:0]           scaled_long;
+    logic signed [48:0]           scaled_short;
     logic signed [48:0]           scaled;
     logic signed [48:0]           scaled_rounded;
 
@@ -257,11 +267,13 @@ module reconstruct (
     assign offset[3] = offset3;
 
     assign scale_in       = cic_out[lane[1:0]];
-    assign scale_term     = mode ? 49'(scale_in) : 49'(scale_in) <<< 6;
-    assign correction     = mode ? 49'sd0 : (49'(scale_in) <<< 3) + (49'(scale_in) <<< 2);
-    assign scaled         = (scale_term <<< 21) + (scale_term <<< 19) - (scale_term <<< 16)
-                            - (scale_term <<< 13) - (scale_term <<< 11) - (scale_term <<< 9)
-                            + (scale_term <<< 4) - (scale_term <<< 1) - correction;
+    assign wide           = 49'(scale_in);
+    assign scaled_long    = (wide <<< 21) + (wide <<< 19) - (wide <<< 16) - (wide <<< 13)
+                            - (wide <<< 11) - (wide <<< 9) + (wide <<< 4) - (wide <<< 1);
+    assign scaled_short   = (wide <<< 27) + (wide <<< 25) - (wide <<< 22) + (wide <<< 20)
+                            + (wide <<< 18) + (wide <<< 14) - (wide <<< 12) + (wide <<< 9)
+                            + (wide <<< 7) - (wide <<< 4) + (wide <<< 1);
+    assign scaled         = mode ? scaled_long : scaled_short;
     assign scaled_rounded = scaled + 49'sd524288;
     assign word           = scaled_rounded[40:20] - WORD_WIDTH'(offset[lane[1:0]]);
 
@@ -321,12 +333,12 @@ module reconstruct_channel (
     input  logic               load,
     input  logic [4:0]         slot,
     input  logic               slot_filled,
-    input  logic [17:0]        tap_now,
+    input  logic [18:0]        tap_now,
     output logic [19:0]        cic_out,
     output logic [37:0]        accumulator
 );
 
-    localparam int TAPS = 15;
+    localparam int TAPS = 22;
 
     // ---------------------------------------------------------------------
     // Sinc-cubed decimator
@@ -383,7 +395,7 @@ module reconstruct_channel (
     logic signed [20:0] fresh;
     logic signed [20:0] history [TAPS];
     logic signed [20:0] operand;
-    logic signed [17:0] tap_signed;
+    logic signed [18:0] tap_signed;
     logic signed [37:0] product;
     logic signed [37:0] even_product;
 

@@ -11,17 +11,21 @@ from model.measure import dc_error, ideal_fundamental, sine_error
 CLOCKS = 158
 FCLK = 5.0e6
 SAMPLE_TIME = 102e-9
+# Quantization residue of one DC record, the bound that test_dc_record holds
+# at the 95th percentile. The OSR 5 resonator rings for tens of clocks after
+# each Hadamard step, so one record reads up to about 0.15 %FS off.
+RESIDUE_PCT_FS = 0.2
 
 
 def dc_bits(vin, clocks=CLOCKS):
     return convert(np.full(clocks, vin), MODES[0].osr)
 
 
-def test_ideal_dc_record_is_within_a_tenth_of_a_percent():
+def test_ideal_dc_record_is_within_its_residue():
     for vin in (-0.25, 0.0, 0.25):
         figures = dc_error(reconstruct(dc_bits(vin), MODES[0]), vin)
-        assert abs(figures.total_pct_fs) < 0.1
-        assert max(map(abs, figures.channel_pct_fs)) < 0.1
+        assert abs(figures.total_pct_fs) < RESIDUE_PCT_FS
+        assert max(map(abs, figures.channel_pct_fs)) < RESIDUE_PCT_FS
         assert figures.outputs % 4 == 0 and figures.outputs >= 8
 
 
@@ -32,7 +36,7 @@ def test_frozen_hadamard_driver_shows_on_its_own_channel():
     word_gain = sum(MODES[0].taps) / 2 ** 16
     assert figures.channel_pct_fs[1] == pytest.approx(25.0 * word_gain, abs=0.5)
     assert abs(figures.total_pct_fs) < 1.0
-    assert max(abs(figures.channel_pct_fs[index]) for index in (0, 2, 3)) < 0.1
+    assert max(abs(figures.channel_pct_fs[index]) for index in (0, 2, 3)) < RESIDUE_PCT_FS
 
 
 def test_channel_offset_keeps_its_sign():

@@ -14,6 +14,7 @@ from model.measure import dc_error
 MODE = MODES[0]
 CYCLES = 129               # the converter's DC record, 140 clocks less 11 of lead
 WORD_GAIN = sum(MODE.taps) / 2 ** 16
+RESIDUE_PCT_FS = 0.2       # one DC record's quantization residue, as in test_dc_record
 
 
 def row_limit(name):
@@ -41,7 +42,7 @@ def test_frozen_row_fails_its_own_channel(vin, channel, level):
     assert figures.channel_pct_fs[channel] == pytest.approx(expected, abs=0.5)
     assert abs(figures.channel_pct_fs[channel]) > row_limit("channel_error")
     others = [figures.channel_pct_fs[index] for index in range(4) if index != channel]
-    assert max(map(abs, others)) < 0.1
+    assert max(map(abs, others)) < RESIDUE_PCT_FS
 
 
 @pytest.mark.parametrize("channel", [1, 2, 3])
@@ -53,11 +54,11 @@ def test_frozen_row_passes_the_mean_error(channel):
 
 def test_channel_zero_stuck_high_is_its_row():
     figures = frozen(0.25, 0, 1)
-    assert max(map(abs, figures.channel_pct_fs)) < 0.1
+    assert max(map(abs, figures.channel_pct_fs)) < RESIDUE_PCT_FS
     figures = frozen(0.25, 0, -1)
     assert figures.channel_pct_fs[0] == pytest.approx(-2 * 25 * WORD_GAIN, abs=0.5)
 
 
 def test_unfrozen_record_passes():
     figures = dc_error(reconstruct(convert(np.full(CYCLES, 0.25), MODE.osr), MODE), 0.25)
-    assert max(map(abs, figures.channel_pct_fs)) < 0.1
+    assert max(map(abs, figures.channel_pct_fs)) < RESIDUE_PCT_FS

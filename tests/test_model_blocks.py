@@ -8,6 +8,7 @@ from conftest import ROOT
 from model.blocks import (DAC_PATTERN, FIRST_READ, READ_TIME, READS, SETTLE_END, SETTLE_LONG,
                           SETTLE_START, TCLK, capacitor_ratios, channel_figures, gain_table,
                           path_table, settling_residue)
+from model.loop import G
 from model.spice import SpiceError, capacitance, read_waves, run, tagged
 
 CASES = ROOT / "tests/cases"
@@ -138,11 +139,27 @@ def netlist_text():
 
 
 def test_capacitor_ratios_of_the_schematics():
-    cs_ci, a2, b2, leak2 = capacitor_ratios(netlist_text())
+    cs_ci, a2, b2, leak2, g = capacitor_ratios(netlist_text())
     assert cs_ci == pytest.approx(1 / 11)
     assert a2 == pytest.approx(0.5)
     assert b2 == pytest.approx(1 / 11)
     assert leak2 == pytest.approx(13 / 22)
+    assert g == pytest.approx(G, rel=1e-3)
+
+
+def test_resonator_capacitor_with_an_inline_comment():
+    text = (CASES / "resonator.spice").read_text()
+    # one 8.6 um unit against two 15.66 um units, each with its perimeter term
+    unit = 2.0 * 8.575 ** 2 + 0.19 * 4 * 8.575
+    ci1 = 2 * (2.0 * 15.635 ** 2 + 0.19 * 4 * 15.635)
+    assert capacitance(text, "back_end", "tp", "resp") == pytest.approx(unit)
+    assert capacitance(text, "back_end", "tp", "resp") / capacitance(text, "front_end", "sump", "outp") \
+        == pytest.approx(unit / ci1)
+
+
+def test_missing_resonator_gives_no_g():
+    text = netlist_text().replace("XCgp   TP      resp", "XCgp   TP      elsewhere")
+    assert capacitor_ratios(text)[4] is None
 
 
 def test_single_unit_cb2_halves_b2():

@@ -2,6 +2,7 @@
 # test_model_loop.py    model loop, offset tones, overload and agreement
 # ---------------------------------------------------------------------------
 import sys
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -13,7 +14,7 @@ from model.blocks import ChannelBlocks, CornerBlocks
 from model.corner import BenchError, offset_tones, offset_words
 from model.hadamard import elements
 from model.ideal import gap_figures
-from model.loop import A1, convert as ideal_convert, modulate as ideal_modulate
+from model.loop import A1, G, convert as ideal_convert, modulate as ideal_modulate
 from model.measure import dc_error
 from model.nonideal import _poles, channel_loops, convert, ideal_loops, modulate, sampled
 from model.reconstruct import FCLK
@@ -26,11 +27,11 @@ TT_GAIN = (np.array([-0.4, 0.0, 0.4]), np.array([12600.0, 14900.0, 12500.0]))
 TT_GAIN2 = (np.array([-0.4, 0.0, 0.4]), np.array([1.5e5, 3.0e5, 1.5e5]))
 
 
-def corner_blocks(noise=(7.8e-5, 1.7e-4), tau=1.2e-10, a2=0.5, b2=1 / 11):
+def corner_blocks(noise=(7.8e-5, 1.7e-4), tau=1.2e-10, a2=0.5, b2=1 / 11, g=G):
     levels = np.array([0.1, 0.45, 0.8])
     lag = np.full((2, 2, 3), tau)
     return CornerBlocks(*TT_GAIN, *TT_GAIN2, np.array([0.045, 0.18]), np.array([1e-7, 1e-6]),
-                        levels, lag, noise, 1 / 11, a2, b2, (11 + 2) / 22)
+                        levels, lag, noise, 1 / 11, a2, b2, (11 + 2) / 22, g)
 
 
 def channel_blocks(offsets=(0.0, 0.0, 0.0, 0.0)):
@@ -45,7 +46,25 @@ def test_ideal_blocks_give_the_ideal_bits():
     rows = elements(15, len(x))
     for channel in range(4):
         s = x * rows[channel]
-        assert (modulate(s, ideal_loops()[0]) == ideal_modulate(s)).all()
+        assert (modulate(s, ideal_loops()[0]) == ideal_modulate(s, g=0.0)).all()
+        assert (modulate(s, ideal_loops(g=G)[0]) == ideal_modulate(s)).all()
+
+
+# ---------------------------------------------------------------------------
+# Resonator
+# ---------------------------------------------------------------------------
+def test_osr5_without_the_resonator_capacitor_fails():
+    x = np.full(400, 0.1)
+    corner = corner_blocks(g=None)
+    with pytest.raises(BenchError):
+        convert(x, 5, corner, channel_blocks(), seed=0)
+    assert convert(x, 15, corner, channel_blocks(), seed=0).bits.shape == (4, 400)
+
+
+def test_osr15_switches_the_resonator_off():
+    corner = corner_blocks()
+    assert channel_loops(corner, channel_blocks(), 5)[0].g == G
+    assert channel_loops(corner, channel_blocks(), 15)[0].g == 0.0
 
 
 def test_still_plates_sample_the_input():
@@ -71,11 +90,11 @@ def test_pole_from_gain():
 
 
 def test_leaky_integrator_loses_its_state():
-    loop = channel_loops(corner_blocks(), channel_blocks())[0]
+    loop = channel_loops(corner_blocks(), channel_blocks(), 5)[0]
     weak = channel_loops(CornerBlocks(*(np.array([-0.4, 0.4]), np.array([50.0, 50.0])), *TT_GAIN2,
                                       np.array([0.045, 0.18]), np.zeros(2), np.array([0.1, 0.8]),
                                       np.zeros((2, 2, 2)), (0.0, 0.0), 1 / 11, 0.5, 1 / 11, 13 / 22),
-                         channel_blocks())[0]
+                         channel_blocks(), 15)[0]
     assert min(loop.leak1) > 1 - 1e-5
     assert max(weak.leak1) == pytest.approx(1 / (1 + 1 / 11 / 51))
 
@@ -142,10 +161,9 @@ def test_gap_figures_need_a_figure():
 # Overload
 # ---------------------------------------------------------------------------
 def test_model_recovers_from_a_burst():
-    # Over ten noise seeds the period mean is back within 1 %FS 17 to 20
-    # outputs after the burst, except seed 4 at 34 outputs. The span of the
-    # reconstruction filter alone is 17 outputs, so the model sits at the
-    # 20-output limit, as the transistor run does at 28.
+    # With the resonator the period mean is back within 1 %FS 14 outputs
+    # after the burst on every one of ten noise seeds, against the
+    # 20-output limit.
     mode = MODES[0]
     cycles = (overload.BEFORE + overload.DURING + overload.AFTER) * overload.OSR
     x = overload.samples(cycles)
@@ -161,9 +179,7 @@ def test_model_recovers_from_a_burst():
         difference = overload.period_mean(100 * (result.volts - reference))
         counts.append(overload.recovery(np.abs(difference), result.clocks, stop))
     assert None not in counts
-    assert min(counts) >= 17
-    assert sorted(counts)[len(counts) // 2] <= 20
-    assert sum(count > 20 for count in counts) <= 1
+    assert max(counts) <= 20
 
 
 def test_wrong_cb2_sends_the_model_to_its_rails():
@@ -182,13 +198,18 @@ def test_model_dc_mean_follows_channel_zero_offset():
     clean = dc_mean(0.25, 0, corner, channel_blocks())
     moved = dc_mean(0.25, 0, corner, channel_blocks((2e-3, 0.0, 0.0, 0.0)))
     assert clean == pytest.approx(0.25, abs=5e-4)
-    assert moved - clean == pytest.approx(2e-3, rel=0.1)
+    # The resonator loop's DC reading wanders by several 1e-4 FS between
+    # nearby levels, so the offset shows only to within 1e-3.
+    assert moved - clean == pytest.approx(2e-3, abs=1e-3)
 
 
 def test_model_gap_on_a_recorded_bitstream():
+    # The recorded converter has no resonator, so both sides run without it
+    # and take the plain word gain.
+    plain = replace(MODES[0], word_gain=None, loop_gain=1.0)
     stream = read_bitstream(ROOT / "tests/cases/bitstream_converter_tt.txt")
-    transistors = dc_error(reconstruct(stream.bits, MODES[0]), 0.25).mean_fs
-    model = dc_mean(0.25, 0, corner_blocks(), channel_blocks((80e-6, 140e-6, 110e-6, 75e-6)))
+    transistors = dc_error(reconstruct(stream.bits, plain), 0.25).mean_fs
+    model = dc_mean(0.25, 0, corner_blocks(g=0.0), channel_blocks((80e-6, 140e-6, 110e-6, 75e-6)), mode=plain)
     # the recorded mean is 0.2491 FS, so the model lands within the 0.5 %FS row
     assert transistors == pytest.approx(0.2491, abs=2e-4)
     assert 100 * abs(model - transistors) < 0.5

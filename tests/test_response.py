@@ -87,11 +87,13 @@ def test_impulse_response_gives_back_the_exact_response(osr):
     assert np.flatnonzero(impulse)[0] >= LOOP_DELAY
 
 
-@pytest.mark.parametrize("osr", [5, 15])
-def test_latency_sits_on_the_centre_tap(osr):
+# The OSR 15 equalizer has no hold term and meets its delay target only as
+# closely as its passband weight asks, 1.3 clocks early.
+@pytest.mark.parametrize("osr, slack", [(5, 0.2), (15, 1.5)])
+def test_latency_sits_on_the_centre_tap(osr, slack):
     mode = next(mode for mode in MODES.values() if mode.osr == osr)
     centre = LOOP_DELAY + mode.centre_tap + mode.tap_delay * mode.osr
-    assert figures(reconstruction(mode)).group_delay == pytest.approx(centre, abs=0.2)
+    assert figures(reconstruction(mode)).group_delay == pytest.approx(centre, abs=slack)
     assert figures(sinc_cubed(mode)).group_delay == pytest.approx(LOOP_DELAY + (mode.cic_taps.size - 1) / 2)
 
 
@@ -99,7 +101,7 @@ def test_latency_sits_on_the_centre_tap(osr):
 PINNED = {
     (5, "reconstruction"):  (168.8, 412.5, 43.03, 43),
     (5, "sinc-cubed"):      (36.0, 87.5, 23.00, 23),
-    (15, "reconstruction"): (22.9, 31.3, 194.89, 195),
+    (15, "reconstruction"): (25.1, 30.1, 238.70, 240),
     (15, "sinc-cubed"):     (9.0, 21.8, 90.50, 90),
 }
 
@@ -114,3 +116,10 @@ def test_mode_figures_are_pinned():
         assert result.group_delay == pytest.approx(latency, abs=0.01), key
         assert result.half_step == step, key
         assert result.half_step_us == pytest.approx(step * 0.2)
+
+
+def test_osr15_equalizer_is_flat_to_25_khz():
+    mode = MODES[1]
+    response = np.abs(signal_response(mode, np.linspace(0.0, 25e3, 251)))
+    ripple = 20 * np.log10(response / response[0])
+    assert np.abs(ripple).max() < 0.5

@@ -14,6 +14,7 @@ module reset_tb;
     logic signed [15:0] offset3 = -16'sd32768;
     logic [3:0]         h;
     logic               chop;
+    logic               mode;
     logic signed [19:0] dout;
     logic               dvalid;
     int                 unknown = 0;
@@ -26,11 +27,11 @@ module reset_tb;
 
     task automatic check(input string when);
         samples++;
-        if ($isunknown({h, chop, dout, dvalid})) begin
+        if ($isunknown({h, chop, mode, dout, dvalid})) begin
             unknown++;
             if (unknown <= 10)
-                $display("unknown at %0t (%s): h %b chop %b dout %b dvalid %b",
-                         $time, when, h, chop, dout, dvalid);
+                $display("unknown at %0t (%s): h %b chop %b mode %b dout %b dvalid %b",
+                         $time, when, h, chop, mode, dout, dvalid);
         end
     endtask
 
