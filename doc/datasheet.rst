@@ -58,6 +58,7 @@ CLK             in      5 MHz clock, phase 1 while high
 LCLK            out     complement of phase 2, clocks the Hadamard generator
 HD0..HD3        in      Hadamard elements from the generator, 1 is +1
 CHD             in      chopper phase from the generator
+MD              in      registered mode bit from the generator, 1 in OSR 15
 BIT0..BIT3      out     modulator bitstreams, strobed at the start of phase 1
 RST_N           in      generator reset, active low
 OSR_SEL         in      OSR 15 when high, sampled on one edge
@@ -102,14 +103,42 @@ INT1 virtual ground         0.45             NMOS
 Integrator outputs          0.50 (VCM)       NMOS
 ==========================  ===============  =====================
 
-4.3 Clocks and Hadamard timing
+4.3 OSR 5 resonator
+-------------------
+
+In OSR 5 mode a switched capacitor Cg (0.154 pF per side, one
+cap_mim_m3_1 of 8.6 um) feeds INT2's output back to INT1's summing node, so
+the noise-transfer zeros move from DC to 66.5 kHz. Cg sits in back_end and
+shares the Cs1 top plates of the front end. Its top plate is grounded in
+phase 1 and joins the summing node in phase 2, and its bottom plate is
+discharged to VSS in phase 1 and follows INT2's output of the same side in
+phase 2. INT2 integrates in the same phase 2, so INT1 takes -g times the new
+INT2 state, and the update of each channel is
+
+  v2[k+1] = v2[k] + a2 v1[k] - b2 y[k],
+  v1[k+1] = v1[k] + a1 u[k] - b1 y[k] - g v2[k+1],
+
+with g = Cg/Ci1 = 0.01394 on the schematic (the kit's perimeter term
+included). The loop filter's poles then lie on the unit circle at
+cos(theta) = 1 - g a2 / 2. The mode reaches the channels as MD, the
+generator's registered OSR_SEL, through two inverters at the top level
+(RES high in OSR 5). In OSR 15 the phase-2 gate of the bottom plates stays
+low and one NMOS ties the two bottom plates together, so Cg carries no
+differential charge. The same g would cost 18 dB at OSR 15 (section 5).
+
+The resonator lowers the loop's DC gain by 0.94 % against the same loop
+without it (ideal blocks, least-squares slope over DC inputs from -0.3 to
++0.3 FS). The OSR 5 word gain of the reconstruction makes up for it
+(section 5).
+
+4.4 Clocks and Hadamard timing
 ------------------------------
 
 clock_gen makes phase 1 (P1, P1D) and phase 2 (P2, P2D) with complements,
 and STB, active low through phase 1. The Hadamard generator is clocked by
 LCLK, so every element changes on the rising edge of phase 2, after both
-phase 1 switches have opened. The chopper phase changes at the start of
-phase 1.
+phase 1 switches have opened. The chopper phase and the mode bit MD change
+at the start of phase 1, while the resonator's phase-2 gate is low.
 
 5. Reconstruction and output format
 ===================================
@@ -121,14 +150,37 @@ one word serves both modes. The table gives the choice per mode, the band
 that the equalizer was designed to flatten (section 6 gives the bands
 measured on the result), and the ideal SNDR at the row frequency as the
 worst and the mean of four records at seeded tone phases, from
-``python3 -m model.ideal`` (model, ideal blocks, 8192 outputs a record).
+``python3 -m model.ideal`` (model, ideal blocks, 8192 outputs a record,
+OSR 5 with its resonator).
 
 =========  =====  =====  ==============  =====================  ======  ===============
 Mode       OSR    M      Equalizer taps  Design band            Fill    Ideal SNDR
 =========  =====  =====  ==============  =====================  ======  ===============
-Control    5      3      9               125 kHz                17      37.54, 38.93 dB
-Metering   15     4      15              25 kHz, unity above    26      65.74, 65.91 dB
+Control    5      3      9               125 kHz                17      42.32, 43.60 dB
+Metering   15     4      22              25 kHz                 33      67.80, 68.07 dB
 =========  =====  =====  ==============  =====================  ======  ===============
+
+The same bench gives the ideal figures of each mode with and without the
+resonator, worst and mean over the same four phases.
+
+=========  =====================  ======================  =====================
+Mode       Resonator              Ideal SNDR (dB)         Note
+=========  =====================  ======================  =====================
+OSR 5      on, g = 0.01394        42.32, 43.60            as built
+OSR 5      off                    37.54, 38.93            same taps
+OSR 15     off                    67.80, 68.07            as built
+OSR 15     on, g = 0.01394        49.72, 50.07            record only
+=========  =====================  ======================  =====================
+
+The OSR 15 equalizer is a least-squares design (``model/design.py``) of the
+output noise and the passband error to 26 kHz, with the DC and the
+tone-coherent part of the residue projected out of the noise covariance and
+no term that holds it to a plain delay above the band. It was designed on an
+18 kHz record at one phase and its weight chosen on four other phases at
+20 kHz. The previous 15-tap design, held near a plain delay above 25 kHz,
+read 65.74 and 65.91 dB. The OSR 5 word gain is the plain scale
+2^39/15^3 divided by 0.987806, the ideal loop's DC gain with the resonator,
+which gives 164901490 in place of 162890612.
 
 The output word formats are given in the following table.
 
@@ -152,7 +204,8 @@ clock. OSR_SEL is sampled on one rising edge, and a change restarts the
 generator and the reconstruction in the same cycle, so that the offset
 words keep their full-scale meaning in both modes. The equalizer of each
 channel shares one multiplier between the two halves of the clock, which
-fits the nine OSR 5 taps into five clocks. The ports of the logic top level
+fits the nine OSR 5 taps into five clocks and the 22 OSR 15 taps into 11.
+The taps are 19 bits, since the OSR 15 centre tap (131366) needs them. The ports of the logic top level
 are given in the following table.
 
 ==============  ======  ======================================================
@@ -170,7 +223,7 @@ dvalid          1       high for one clock with each new DOUT
 ==============  ======  ======================================================
 
 DVALID marks every output from the first one, so the first 17 outputs at
-OSR 5 and 26 at OSR 15 still carry the reset state of the filter. DOUT is
+OSR 5 and 33 at OSR 15 still carry the reset state of the filter. DOUT is
 registered OSR + 10 clocks after the clock that the reference decimates
 for that output (3.0 us at OSR 5 and 5.0 us at OSR 15), in addition to the
 filter delay of section 6.
@@ -181,14 +234,16 @@ bitstreams: a 100 kHz sine at OSR 5 (120 outputs), a 20 kHz sine at OSR 15
 (100 outputs), an overload that reaches both DOUT limits (100 outputs), the
 recorded transistor bitstream of the converter bench at tt (26 outputs),
 and a change from OSR 15 to 5 and back with nonzero offset words (136
-outputs). All 482 outputs match, and the reset test in Icarus leaves no
+outputs). Every output matches, and the reset test in Icarus leaves no
 output unknown. Through the stock OpenROAD flow for sky130hd at 30% use
-(``make flow``, run by hand outside CI), the logic routes with no router or
-antenna violation in 17,670 cells (191,501 um2 of cells on 586,447 um2 of
-core). Its worst setup slack with a 5% derate is 49.73 ns at the slow
-corner (ss, 100 C, 1.60 V) and its worst hold slack 0.176 ns at the fast
-corner (ff, -40 C, 1.95 V). The run takes 31 minutes with 4 threads, so it
-stays out of CI (section 12).
+(``make flow``, run by hand outside CI on the logic with the 15-tap OSR 15
+equalizer), the logic routed with no router or antenna violation in 17,670
+cells (191,501 um2 of cells on 586,447 um2 of core). Its worst setup slack
+with a 5% derate was 49.73 ns at the slow corner (ss, 100 C, 1.60 V) and
+its worst hold slack 0.176 ns at the fast corner (ff, -40 C, 1.95 V). That
+run took 31 minutes with 4 threads, so the flow stays out of CI (section 12).
+The 22-tap equalizer grew the logic from 22,593 to 25,849 cells in a plain
+Yosys synthesis (``synth``, no flow), and the flow has not been run on it.
 
 6. Bandwidth and latency
 ========================
@@ -211,7 +266,7 @@ Mode      Filter              Flat band  -3 dB    Group delay        Half-step d
 ========  ==================  =========  =======  =================  ================
 OSR 5     reconstruction      168.8      412.5    43.03, 8.61        43, 8.60
 OSR 5     sinc-cubed alone    36.0       87.5     23.00, 4.60        23, 4.60
-OSR 15    reconstruction      22.9       31.3     194.89, 38.98      195, 39.00
+OSR 15    reconstruction      25.1       30.1     238.70, 47.74      240, 48.00
 OSR 15    sinc-cubed alone    9.0        21.8     90.50, 18.10       90, 18.00
 ========  ==================  =========  =======  =================  ================
 
@@ -226,11 +281,14 @@ reconstruction logic add to both figures and are not included.
 
 At OSR 5 the equalizer widens the flat band from 36 kHz to 169 kHz and
 roughly doubles the latency, to the delay of its centre tap (43 clocks).
-At OSR 15 the gain rises to +0.44 dB near 13 kHz, is 1.0 dB down at 25 kHz
-and reaches -3 dB at 31.3 kHz. Above that band the OSR 15 response is not
-monotonic. It dips to -5.7 dB at 42 kHz and is back within 1 dB of its DC
-value from 62 kHz to 104 kHz, so content there must be removed ahead of the
-converter when the metering band is used alone.
+At OSR 15 the gain stays within +0.09 and -0.46 dB of its DC value up to
+25 kHz and reaches -3 dB at 30.1 kHz. Above that band the OSR 15 response is
+not monotonic. It dips to -21 dB at 42 kHz and is back within 1 dB of its DC
+value from 60 kHz to 106 kHz, so content there must be removed ahead of the
+converter when the metering band is used alone. The 22-tap equalizer moved
+the OSR 15 latency from 195 to 240 clocks (39.0 to 48.0 us, half step). The
+resonator is inside the loop and leaves this signal response as it is,
+apart from the DC gain that the OSR 5 word gain restores.
 
 7. Performance
 ==============

@@ -94,14 +94,18 @@ covers it. A row whose test is not built yet says so.
      - minor
      - Words in full-scale units after CIC scaling, OSR_SEL sampled on one
        edge, and both counters restarted together.
-     - The reference model defines the word scale. The cocotb case that
-       switches OSR_SEL with nonzero words comes with the reconstruction
-       RTL, not built yet.
+     - The reference model defines the word scale. The cocotb case
+       ``mode_change`` switches OSR_SEL from 15 to 5 and back with nonzero
+       offset words, and all 136 of its outputs match the model bit for bit
+       (row ``logic_bench``).
    * - R9
      - With a1 = 1/6 the first integrator peaks at 0.74 V differential.
      - minor
      - a1 = b1 = 1/11 (Ci1 = 11 pF), which also answers S1 below.
-     - The model's swing figure comes with the model bench, not built yet.
+     - The model bench prints ``swing_int1_peak_v`` and ``swing_int2_peak_v``
+       at every corner and sample (0.32 to 0.35 V and 0.31 to 0.38 V
+       differential at ss_cold with the resonator, against the +-0.70 V
+       rails of the model).
    * - R10
      - Fifty outputs leave about two sine periods, and an rms error against
        an ideal run is 0.65 to 1.1% FS from quantization noise alone.
@@ -191,3 +195,77 @@ covers it. A row whose test is not built yet says so.
      - ``python3 -m model.response`` and its pytest case, which pins the
        table of datasheet section 6 and checks the code on responses with
        known delays and bands.
+   * - R16
+     - The OSR 5 row sits on the architecture's ideal limit (37.54 dB worst
+       with ideal blocks), and no linear reconstruction lifts it beyond
+       about 39 dB.
+     - serious
+     - A resonator in OSR 5 mode: Cg = 0.154 pF per side in back_end feeds
+       INT2's new state back to the Cs1 top plates, g = 0.01394, noise
+       zeros at 66.5 kHz on the unit circle. It is off in OSR 15, driven by
+       the generator's registered mode bit through two inverters. The OSR 5
+       word gain takes out the 0.94 % loss of DC gain.
+     - Bench ``ideal`` (42.32 dB worst with it, 37.54 dB without), the model
+       rows at 24 runs, the converter DC rows, and row ``resonator_mode``,
+       which reads RES and RESB at the channel gates in both modes of the
+       Hadamard bench.
+   * - R17
+     - The drawn chopper gives OTA1 a systematic +146.5 uV offset, because
+       GA and OUTP own both end strips of each chopper island.
+     - serious
+     - Two mirrored islands per chopper with CHOP and CHOPB routed alike and
+       a shield. Not built yet.
+     - Not covered yet. Listed as ``front_end_symmetry`` in the pending
+       list, with row ``ota1_offset``.
+   * - R18
+     - The Cs1 and Ci1 plate feeds are not symmetric (SUMP 58.1 fF against
+       SUMN 50.3 fF to VSS).
+     - minor
+     - One inner and one outer feed per side. Not built yet.
+     - Not covered yet. The pytest case on the extracted P/N capacitances
+       is listed as ``front_end_symmetry``.
+   * - R19
+     - The OTA1 input pair has no end dummies.
+     - minor
+     - Dummy gates at both ends. Not built yet.
+     - Not covered yet, listed as ``front_end_symmetry``.
+   * - R20
+     - INT1 is kicked to 0.19 and 0.83 V per side for 10 to 20 ns after P2D
+       rises, outside the ranges its gain and switch rows hold.
+     - minor
+     - Reduce the kick or hold the figures over its range. Not done yet.
+     - Only the settling row includes the kick. Listed as
+       ``bench_repairs``.
+   * - R21
+     - The settling bench takes its final value inside the phase it times,
+       and the INT1 stability loop is cut without the input pair's gate
+       load, with CM1 on the schematic OTA1.
+     - minor
+     - Final value from a phase held to 900 ns, a loop break that keeps the
+       gate load, CM1 on the extraction. Not done yet.
+     - Listed as ``bench_repairs``.
+   * - R22
+     - The input range is tested at -6 dBFS only, no input common-mode range
+       is stated, the OTA1 tail has little headroom at ss_cold, and some
+       comments disagree with their devices.
+     - minor
+     - The Hadamard gate load comment in the channel now says about 100 fF.
+       The switch sweep, the common-mode bench, the tail and the front end
+       comments are not done yet.
+     - Listed as ``bench_repairs``.
+   * - R23
+     - CI runs past its aim, and the flow is outside it.
+     - serious
+     - A shared equalizer product, the flow bench in CI, a Hadamard bench
+       over one period a mode and shorter start-up records. Not done yet.
+     - Covered by the work on the flow in CI, and listed as ``ci_time`` and
+       the three flow rows in the pending list.
+   * - R24
+     - The OSR 15 equalizer held itself near a plain delay above 25 kHz and
+       was flat within 0.5 dB only to 22.9 kHz.
+     - minor
+     - A 22-tap least-squares design with delay 4, no hold term, and the DC
+       and tone-coherent residue projected out of the noise covariance,
+       flat within 0.5 dB to 25.1 kHz.
+     - Bench ``ideal`` (67.80 dB worst against 65.74 dB), the OSR 15 model
+       rows, the flatness pytest case, and cocotb bit-exact on every case.

@@ -593,3 +593,48 @@ block, in the order they were met.
    record had fewer outputs than taps (100 clocks at OSR 15). Taps beyond
    the record are now skipped, and a pytest case holds a short record
    against the start of a long one.
+
+9. OSR 5 resonator and OSR 15 equalizer
+=======================================
+
+9.1 Inner probes of the Cs1 top plates
+   Once TP and TN became front_end ports for the resonator, the sampling
+   bench stopped with "no such vector vcs" and the switch sweep read the
+   plate switch at 5e13 ohm, because both still probed the inner nets
+   xfe.tp and xfe.tn, which no longer exist inside the cell. The benches
+   now name the outer nets of each instance (tp_fe, tn_fe and so on).
+
+9.2 Resonator unknown in front-end benches
+   signoff supplies only the cells that a deck instantiates, so a deck that
+   loaded the front end with back_resonator stopped on an unknown subckt.
+   The decks that instantiate front_end without back_end now include
+   circuit/back_end.sp themselves, and signoff drops that file's back_end
+   copy as it does for other cells.
+
+9.3 Inline comment read as the capacitor model
+   The netlist reader of the model took the last word of the inline
+   comment on the Cg line as the device model and never found Cg. Inline
+   comments are now stripped first, and an OSR 5 run without Cg stops with
+   an error instead of running with g = 0.
+
+9.4 Area-only capacitor ratio
+   Taken by area alone, the 8.6 um Cg unit against the 15.66 um Ci1 units
+   gave g = 0.01371. Each MIM unit now takes the kit's perimeter term as
+   well, which gives 0.01394.
+
+9.5 OSR 15 demodulation column after the longer equalizer
+   With 22 taps the OSR 15 demodulation column moved from output n + 3 to
+   n, and the RTL first failed 100 of 100 OSR 15 outputs against the model.
+   The column is now taken from the equalizer's length in both.
+
+9.6 OSR 15 centre tap out of range
+   The new centre tap (131366) does not fit an 18-bit tap, so the taps are
+   19 bits. The 38-bit accumulator still holds the final sum.
+
+9.7 Single DC records with the resonator
+   With the resonator the ideal 158-clock DC record read -0.119 %FS and a
+   clean channel of the frozen-row cases -0.153 %FS, against a 0.1 %FS
+   bound in two pytest files. The bound was the old loop's residue of one
+   record. The resonator rings after each Hadamard step, so those cases now
+   hold the 0.2 %FS that the 95th-percentile residue case holds over 200
+   records, which still passes with the resonator in.

@@ -12,8 +12,9 @@ metering and 1 MS/s at OSR 5 for the control loop, from 1.71 V to 1.89 V and
 ```
  VINP/VINN ─► Hadamard TG ─► Cs1 ─► INT1 (chopped OTA1, Ci1) ─► INT2 (OTA2) ─► StrongARM+SR ─► BIT[i]
                  ▲ h[i]        ▲ VREFP/VREFN by BIT[i] (shared Cs1)   ▲ DAC by BIT[i]
+                               ▲ Cg from INT2, OSR 5 only (resonator, noise zeros at 66.5 kHz)
  CLK ─► clock_gen (P1 P1D P2 P2D, STB)      IBIAS ─► bias_tree ─► OTAs, VCM
- hadamard_gen.sv (co-simulated) ─► h[3:0], chop          BIT[3:0] ─► model/ reconstruction ─► DOUT
+ hadamard_gen.sv (co-simulated) ─► h[3:0], chop, mode    BIT[3:0] ─► model/ reconstruction ─► DOUT
 ```
 
 ## Results
