@@ -624,8 +624,10 @@ block, in the order they were met.
 
 9.5 OSR 15 demodulation column after the longer equalizer
    With 22 taps the OSR 15 demodulation column moved from output n + 3 to
-   n, and the RTL first failed 100 of 100 OSR 15 outputs against the model.
-   The column is now taken from the equalizer's length in both.
+   n, and the RTL, which demodulated with column n + 3 in both modes, first
+   failed 100 of 100 OSR 15 outputs against the model. The model takes the
+   column from the equalizer's centre tap, and the RTL now uses n + 3 at
+   OSR 5 and n at OSR 15.
 
 9.6 OSR 15 centre tap out of range
    The new centre tap (131366) does not fit an 18-bit tap, so the taps are
