@@ -433,31 +433,38 @@ Above it the integrators clip at their rails and the output is not valid.
 The converter must return to normal outputs within 20 output samples once
 the input is back inside the stable range.
 
-The model test of a +3 dBFS burst (pytest, ideal blocks) requires normal
-outputs again 20 output samples after the burst at both OSR settings. On
-the loop with block figures of the tt corner and ten noise seeds, the
-mean over one Hadamard period comes back within 1 %FS 17 to 20 outputs
-after the burst, and 34 outputs for one seed (pytest, model). The span of
-the reconstruction filter alone is 17 outputs.
+The OSR 5 resonator leaves the stable range as it was: with it the ideal
+loop reaches INT1 and INT2 peaks of 0.35 and 0.31 V differential at
+-6 dBFS, and its SNDR at -4.5 dBFS is 40.6 dB (design review R16, ideal
+loop). The model test of a +3 dBFS burst (pytest, ideal blocks) requires
+normal outputs again 20 output samples after the burst at both OSR
+settings. On the loop with block figures of the tt corner and ten noise
+seeds, the mean over one Hadamard period comes back within 1 %FS 14
+outputs after the burst on every seed with the resonator (17 to 20, and 34
+for one seed, without it; pytest, model). The span of the reconstruction
+filter alone is 17 outputs.
 
 The transistor run ``make overload`` applies a 100 kHz sine at -6 dBFS
 with a +3 dBFS burst of 20 outputs, at tt and OSR 5 on the schematic. Its
 output is held against the mean response of the bit-true ideal loop on the
-same samples, read on the mean over one Hadamard period. The results are
-given in the following table.
+same samples, read on the mean over one Hadamard period. The results with
+the resonator (run on commit d1c9361, 1389 CPU seconds of ngspice) and
+without it (earlier run) are given in the following table.
 
-=================================================  ====================
-Figure                                             Result
-=================================================  ====================
-Outputs after the burst until within 1 %FS         28 (20 required)
-Of these, span of the reconstruction filter        17
-Outputs after the burst until INT2 is in range     13
-INT2 peak during the burst                         1.073 V differential
-Decisions against INT2, of 1300                    0
-=================================================  ====================
+=================================================  ====================  ====================
+Figure                                             With resonator        Without
+=================================================  ====================  ====================
+Outputs after the burst until within 1 %FS         23 (20 required)      28 (20 required)
+Same, on single outputs                            21                    not printed
+Of these, span of the reconstruction filter        17                    17
+Outputs after the burst until INT2 is in range     34                    13
+INT2 peak during the burst                         1.18 V differential   1.073 V differential
+Decisions against INT2, of 1300                    0                     0
+=================================================  ====================  ====================
 
-The 20-output recovery counted from the end of the burst is therefore not
-met, and stands in the open items.
+The resonator keeps INT2 ringing for longer after the burst, but the output
+comes back sooner. The 20-output recovery counted from the end of the burst
+is still not met, and stands in the open items.
 
 10. Block figures by corner
 ===========================
