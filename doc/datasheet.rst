@@ -433,10 +433,18 @@ Above it the integrators clip at their rails and the output is not valid.
 The converter must return to normal outputs within 20 output samples once
 the input is back inside the stable range.
 
-The OSR 5 resonator leaves the stable range as it was: with it the ideal
-loop reaches INT1 and INT2 peaks of 0.35 and 0.31 V differential at
--6 dBFS, and its SNDR at -4.5 dBFS is 40.6 dB (design review R16, ideal
-loop). The model test of a +3 dBFS burst (pytest, ideal blocks) requires
+With the OSR 5 resonator the ideal loop at OSR 5 and 100 kHz (four seeded
+phases, 4096 outputs each, run by hand on commit d1c9361) gives the figures
+below, so the stable range stays at about -4.5 dBFS.
+
+=========  ====================  ===========================
+Level      SNDR worst, mean      INT1, INT2 peak
+=========  ====================  ===========================
+-6 dBFS    42.28, 43.49 dB       0.316, 0.304 V differential
+-4.5 dBFS  41.94, 43.24 dB       0.436, 0.422 V differential
+-3.5 dBFS  40.41, 41.41 dB       0.494, 0.541 V differential
+=========  ====================  ===========================
+ The model test of a +3 dBFS burst (pytest, ideal blocks) requires
 normal outputs again 20 output samples after the burst at both OSR
 settings. On the loop with block figures of the tt corner and ten noise
 seeds, the mean over one Hadamard period comes back within 1 %FS 14
