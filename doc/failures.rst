@@ -640,3 +640,18 @@ block, in the order they were met.
    record. The resonator rings after each Hadamard step, so those cases now
    hold the 0.2 %FS that the 95th-percentile residue case holds over 200
    records, which still passes with the resonator in.
+
+9.8 OSR 15 SNDR below its row with the resonator
+   In the CI run on d1c9361 the OSR 15 model row read 59.31 dB at ff_cold,
+   mismatch sample 2, and 59.81 dB at tt, sample 2, against 60 dB, where
+   the run before the resonator read 60.82 dB at its worst. The ideal figure
+   rose by 2 dB with the new equalizer, so the loss comes from the channel
+   offsets, whose tone at a quarter of the output rate grew from 315 to
+   379 uV at ff_cold once the offset bench loaded the Cs1 top plates with
+   the resonator. Two changes were tried at ff_cold, six samples each
+   (model bench, by hand): the offset bench's resonator held in its OSR 15
+   state gave 59.70 dB, and the discharge switch of Cg on P1 in place of
+   P1D (so that Cg floats when the top plate opens) gave 58.92 dB. Neither
+   was taken, and the row stands in the pending list. The symmetric front
+   end of the review (R17), which removes the systematic chopper offset,
+   is the next lever.
