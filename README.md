@@ -67,6 +67,42 @@ mean, `python3 -m model.ideal`, model, ideal blocks). The stretch rows
 (66 and 44 dB) read 60.82 and 37.50 dB. The pending list in
 `signoff/pending` says what is still open.
 
+### With the OSR 5 resonator
+
+The CI run on a clean clone of commit d1c9361 (signoff 1.6c, four corners,
+about 62 minutes on 8 cores) added the OSR 5 resonator and the 22-tap OSR 15
+equalizer. It ended SIGNOFF FAIL on one row, sndr_osr15, which has since
+been added to `signoff/pending`; every other failed item was already there,
+and the three planted faults were caught. The table sets its figures beside
+those of the run on e6648b1 above (front end extracted, other blocks
+schematic, model rows from the model bench).
+
+| Row | Limit | Before (e6648b1) | With resonator (d1c9361) | Where, after |
+|---|---|---|---|---|
+| DC error, OSR 5, 0 and +-FS/4 | <= 1 %FS | 0.144 %FS | 0.282 %FS | ss_hot, -FS/4 |
+| Worst channel's own mean error, +FS/4 | <= 1 %FS | 0.081 %FS | 0.102 %FS | ff_cold |
+| DC and channel error, two mismatch samples | <= 1 %FS | 0.089, 0.110 %FS | 0.338, 0.221 %FS | ss_hot |
+| Sine fundamental, OSR 5, 100 kHz | <= 1 %FS | 0.462 %FS | 0.140 %FS | tt |
+| Supply power, OSR 5 | <= 5 mW | 2.57 mW | 2.57 mW | tt |
+| Model DC against transistors | <= 0.5 %FS | 0.092 %FS | 0.218 %FS | ff_cold, +FS/4 |
+| INT1 settling | <= 80 ns | 64.8 ns | 66.7 ns | ss_cold |
+| Sampling network THD, 20 kHz | <= -72 dBc | -78.2 dBc | -73.25 dBc | ss_hot |
+| THD, three mismatch samples | <= -72 dBc | -83.0 dBc | -73.08 dBc | ss_cold |
+| Phase margin INT1, INT2 | >= 60 deg | 72.6, 82.7 deg | 73.7, 82.7 deg | ff_cold |
+| Start-up | <= 20 us | 2.82 us | 2.82 us | ss_cold |
+| Resonator enable at the channel gates, wrong | 0 | - | 0 | every corner |
+| SNDR OSR 5, 100 kHz, 24 runs | >= 38 dB | 37.50 dB (missed) | 41.04 dB | ss_hot |
+| SNDR OSR 15, 20 kHz, 24 runs | >= 60 dB | 60.82 dB | 59.31 dB (missed) | ff_cold |
+| SFDR OSR 15, offsets cancelled | >= 66 dB | 79.38 dB | 79.75 dB | ss_cold |
+| Ideal SNDR OSR 5, OSR 15, worst phase | - | 37.54, 65.74 dB | 42.32, 67.80 dB | model, ideal blocks |
+| Ideal model against theory | <= 1 dB | 2.31 dB (missed) | 5.00 dB (missed) | model |
+
+The THD margin fell with the resonator capacitor on the Cs1 top plates,
+and the OSR 15 row missed because the offset bench's channel offsets grew
+(Design failures, section 9.8). The symmetric drawn front end and the bench
+repairs of the review (R17 to R22) are not built yet and stand in the
+pending list.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (Debian with
