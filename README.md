@@ -174,8 +174,14 @@ converter nothing (sections 4.17, 4.20 and 4.21). The Hadamard bench loosens
 its charge tolerance below 1.85 V, which took its tt run from 22,517 to
 12,120 timepoints (section 4.22).
 
-In the CI run on a clean clone of commit e6648b1 CI took 91.9 minutes on
-8 cores here (80.6 and 81.6 minutes on aea00c2 and b731c52 before the model
+In the CI run on a clean clone of commit d1c9361, with the resonator, CI
+took 62 minutes on 8 cores here (spec check 46.1 minutes, fault reruns
+16.8 minutes, the three planted faults caught), still over the 45 aimed
+at and listed as ci_time. The whole-converter DC points at tt took 625 to
+644 CPU seconds of ngspice each, against about 1231 before.
+
+The earlier CI run on a clean clone of commit e6648b1 lasted 91.9 minutes
+on 8 cores here (80.6 and 81.6 minutes on aea00c2 and b731c52 before the model
 joined), over the 45 aimed at, so the time stands in `signoff/pending` as
 ci_time. The spec check took 70.4 minutes and the fault reruns 21.2
 minutes, all three planted faults caught. The fault reruns of the Hadamard
