@@ -1,7 +1,8 @@
 * ---------------------------------------------------------------------------
 * model_offset.inc    channel offsets and DAC coefficients, four channels
 * ---------------------------------------------------------------------------
-* Needs vdd, front_end, bias_tree and the drivers of channel.sp.
+* Needs vdd, res_osr5, front_end, back_resonator, bias_tree and the drivers
+* of channel.sp.
 
 * ---------------------------------------------------------------------------
 * Clocks, 5 MHz, 1 ns edges, 100 ohm drivers
@@ -52,6 +53,13 @@ Vin    in_s    0  0.45
 Rinp   in_s    inp   50
 Rinn   in_s    inn   50
 
+* Resonator on the Cs1 top plates, INT2 held at VCM, in the mode that the
+* deck sets with res_osr5: 1 gates it on P2D as in OSR 5, 0 holds it off
+* with Cg shorted as in OSR 15, so each mode reads its own channel offsets.
+Bgr    gr      0  V = {res_osr5}*v(p2d)
+Bgrb   grb     0  V = {res_osr5}*v(p2db) + {1-res_osr5}*{vdd}
+Bsh    sh      0  V = {1-res_osr5}*{vdd}
+
 * start state, held by bench switches until 50 ns
 Vinit  init  0  PWL(0 1 50n 1 51n 0)
 .model fe_init sw vt=0.5 vh=0.1 ron=10 roff=1e15
@@ -71,10 +79,9 @@ Xbb0    vdd 0 nchopb0 chopbi0  channel_driver
 Xcb0    vdd 0 chopbi0 chopb0   channel_driver
 Cwc0    chop0   0  8f
 Cwcb0   chopb0  0  8f
-* OSR 5 resonator on the Cs1 top plates, INT2 held at VCM
 Xfe0  vdd 0 inp inn refp refn vcm ibf0 h hb chop0 chopb0 p1 p1b p1d p1db
 +      p2 p2b p2d p2db dp dn dpb dnb out0p out0n tp_fe0 tn_fe0  front_end
-Xrfe0  tp_fe0 tn_fe0 vcm vcm p1d p2d p2db 0 vdd 0  back_resonator
+Xrfe0  tp_fe0 tn_fe0 vcm vcm p1d gr grb sh vdd 0  back_resonator
 Cwo0p   out0p  0  15f
 Cwo0n   out0n  0  15f
 XS0a  out0p  p1  ca0p  0  sky130_fd_pr__nfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -102,7 +109,7 @@ Cwc1    chop1   0  8f
 Cwcb1   chopb1  0  8f
 Xfe1  vdd 0 inp inn refp refn vcm ibf1 h hb chop1 chopb1 p1 p1b p1d p1db
 +      p2 p2b p2d p2db dp dn dpb dnb out1p out1n tp_fe1 tn_fe1  front_end
-Xrfe1  tp_fe1 tn_fe1 vcm vcm p1d p2d p2db 0 vdd 0  back_resonator
+Xrfe1  tp_fe1 tn_fe1 vcm vcm p1d gr grb sh vdd 0  back_resonator
 Cwo1p   out1p  0  15f
 Cwo1n   out1n  0  15f
 XS1a  out1p  p1  ca1p  0  sky130_fd_pr__nfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -130,7 +137,7 @@ Cwc2    chop2   0  8f
 Cwcb2   chopb2  0  8f
 Xfe2  vdd 0 inp inn refp refn vcm ibf2 h hb chop2 chopb2 p1 p1b p1d p1db
 +      p2 p2b p2d p2db dp dn dpb dnb out2p out2n tp_fe2 tn_fe2  front_end
-Xrfe2  tp_fe2 tn_fe2 vcm vcm p1d p2d p2db 0 vdd 0  back_resonator
+Xrfe2  tp_fe2 tn_fe2 vcm vcm p1d gr grb sh vdd 0  back_resonator
 Cwo2p   out2p  0  15f
 Cwo2n   out2n  0  15f
 XS2a  out2p  p1  ca2p  0  sky130_fd_pr__nfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -158,7 +165,7 @@ Cwc3    chop3   0  8f
 Cwcb3   chopb3  0  8f
 Xfe3  vdd 0 inp inn refp refn vcm ibf3 h hb chop3 chopb3 p1 p1b p1d p1db
 +      p2 p2b p2d p2db dp dn dpb dnb out3p out3n tp_fe3 tn_fe3  front_end
-Xrfe3  tp_fe3 tn_fe3 vcm vcm p1d p2d p2db 0 vdd 0  back_resonator
+Xrfe3  tp_fe3 tn_fe3 vcm vcm p1d gr grb sh vdd 0  back_resonator
 Cwo3p   out3p  0  15f
 Cwo3n   out3n  0  15f
 XS3a  out3p  p1  ca3p  0  sky130_fd_pr__nfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

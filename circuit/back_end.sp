@@ -180,21 +180,23 @@ XP3    Y       YB      VDD     VDD   sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad
 * ---------------------------------------------------------------------------
 * Cg shares the Cs1 top plates TP and TN of the front end, so it is grounded
 * in phase 1 and dumps into INT1's summing node in phase 2. Its bottom plate
-* is discharged to VSS in phase 1 and follows INT2's output of the same side
-* in phase 2, while INT2 integrates, so INT1 takes -g times the new INT2
-* state. g = Cg/Ci1 = 0.154/11 = 0.014 puts the noise-transfer zeros near
-* 67 kHz. In OSR 15 GATE stays low, so the bottom plates are never driven,
-* and TIE holds them together, so Cg carries no differential charge.
-.subckt back_resonator TP TN INP INN P1D GATE GATEB TIE VDD VSS
+* is shorted to its top plate in phase 1, while TP sits at VSS, and follows
+* INT2's output of the same side in phase 2, while INT2 integrates, so INT1
+* takes -g times the new INT2 state. g = Cg/Ci1 = 0.154/11 = 0.014 puts the
+* noise-transfer zeros near 67 kHz. In OSR 15 GATE stays low and SHORT holds
+* each Cg shorted, so Cg adds only its bottom plate's few fF to the top-plate
+* node and no charge from the OTA1 offset at the summing node.
+.subckt back_resonator TP TN INP INN P1D GATE GATEB SHORT VDD VSS
 XCgp   TP      resp    sky130_fd_pr__cap_mim_m3_1  w=8.6  l=8.6                                                     $ 0.154 pF, capm plate on the summing side
 XCgn   TN      resn    sky130_fd_pr__cap_mim_m3_1  w=8.6  l=8.6
-XG1p   resp    P1D     VSS     VSS   sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ discharge, plates share VSS in phase 1
-XG1n   resn    P1D     VSS     VSS   sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XG1p   resp    P1D     TP      VSS   sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ discharge through the Cs1 top-plate switch, both ends near VSS
+XG1n   resn    P1D     TN      VSS   sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XG2p   resp    GATE    INP     VSS   sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ TG over INT2's 0.15 to 0.85 V
 XG3p   resp    GATEB   INP     VDD   sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58     $ PMOS carries the upper half at ss_cold
 XG2n   resn    GATE    INN     VSS   sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XG3n   resn    GATEB   INN     VDD   sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58
-XG4    resp    TIE     resn    VSS   sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ OSR 15, ties the idle plates together
+XG4p   resp    SHORT   TP      VSS   sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ OSR 15, Cg shorted, ends near 0.45 V at most
+XG4n   resn    SHORT   TN      VSS   sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 Cw1    resp    VSS     2f
 Cw2    resn    VSS     2f
 .ends back_resonator

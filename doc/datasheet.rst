@@ -111,8 +111,8 @@ cap_mim_m3_1 of 8.6 um) feeds INT2's output back to INT1's summing node, so
 the noise-transfer zeros move from DC to 66.5 kHz. Cg sits in back_end and
 shares the Cs1 top plates of the front end. Its top plate is grounded in
 phase 1 and joins the summing node in phase 2, and its bottom plate is
-discharged to VSS in phase 1 and follows INT2's output of the same side in
-phase 2. INT2 integrates in the same phase 2, so INT1 takes -g times the new
+shorted to the top plate in phase 1 and follows INT2's output of the same
+side in phase 2. INT2 integrates in the same phase 2, so INT1 takes -g times the new
 INT2 state, and the update of each channel is
 
   v2[k+1] = v2[k] + a2 v1[k] - b2 y[k],
@@ -123,8 +123,12 @@ included). The loop filter's poles then lie on the unit circle at
 cos(theta) = 1 - g a2 / 2. The mode reaches the channels as MD, the
 generator's registered OSR_SEL, through two inverters at the top level
 (RES high in OSR 5). In OSR 15 the phase-2 gate of the bottom plates stays
-low and one NMOS ties the two bottom plates together, so Cg carries no
-differential charge. The same g would cost 18 dB at OSR 15 (section 5).
+low and one NMOS per side shorts each Cg, so the Cs1 top plate carries only
+the few fF of Cg's bottom plate and switches. An idle Cg that stays
+charged to the top plate would take charge from OTA1's residual offset at
+the summing node every clock and raise the channel offsets of OSR 15
+(Design failures, section 9.9). The same g would cost 18 dB at OSR 15
+(section 5).
 
 The resonator lowers the loop's DC gain by 0.94 % against the same loop
 without it (ideal blocks, least-squares slope over DC inputs from -0.3 to

@@ -655,3 +655,20 @@ block, in the order they were met.
    was taken, and the row stands in the pending list. The symmetric front
    end of the review (R17), which removes the systematic chopper offset,
    is the next lever.
+
+9.9 Idle resonator capacitor charged by the OTA1 offset
+   The cause of section 9.8 was the idle Cg itself. In OSR 15 its bottom
+   plates were only tied together, so each Cg still hung on its Cs1 top
+   plate, was grounded in phase 1 and took charge from OTA1's residual
+   offset at the summing node in phase 2, which scales a channel offset by
+   about 1 + Cg/Cs1. The offset bench held the resonator in its OSR 5
+   state for both modes as well. Cg is now shorted by one NMOS per side in
+   OSR 15 and discharged through the Cs1 top-plate switch in phase 1, and
+   the offset bench runs once in each mode's resonator state, so each mode
+   reads its own channel offsets. At ff_cold without mismatch the OSR 15
+   channel offset reads 98.8 uV against 118.4 uV in the OSR 5 state, and
+   the model row at all 24 runs (model bench, by hand, extracted front end,
+   other blocks on the schematic) reads 61.03 dB at ff_cold, sample 5
+   (offset tone at fout/4 380 uV), against 60 dB. The 62 dB aimed at is
+   not reached at ff_cold, where the systematic chopper offset of the
+   drawn front end is still part of every channel offset.

@@ -44,9 +44,9 @@ def corner_spectra(run_folder, work, vdd):
             raise FileNotFoundError(f"{path} is missing; run the model bench with signoff sim first")
     work.mkdir(parents=True, exist_ok=True)
     corner = simulate_corner(work, header, netlist, vdd)
-    channels = simulate_channels(work, header, netlist, vdd)
     records = {}
     for osr_sel in (0, 1):
+        channels = simulate_channels(work, header, netlist, vdd, osr_sel)
         mode = MODES[osr_sel]
         frequency = ROW_FREQUENCY[osr_sel]
         x = tone(mode.osr, frequency, OUTPUTS, PHASES[0])

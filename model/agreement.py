@@ -24,8 +24,8 @@ class ModelGap:
     cpu_seconds: float
 
 
-def dc_blocks(folder, header, netlist, vdd):
-    """The DC subset of the block simulations: OTA gains, offsets, capacitor ratios."""
+def dc_blocks(folder, header, netlist, vdd, osr_sel):
+    """The DC subset of the block simulations: OTA gains, one mode's offsets, capacitor ratios."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cs_ci, a2, b2, leak2, g = capacitor_ratios(Path(netlist).read_text())
@@ -34,7 +34,7 @@ def dc_blocks(folder, header, netlist, vdd):
     still = (np.array([0.0, 1.8]), np.zeros((2, 2, 2)))
     corner = CornerBlocks(levels1, gain1, levels2, gain2, *settled, *still, (0.0, 0.0),
                           cs_ci, a2, b2, leak2, g, cpu)
-    channels = simulate_channels(folder, header, netlist, vdd)
+    channels = simulate_channels(folder, header, netlist, vdd, osr_sel)
     return corner, channels
 
 
@@ -51,7 +51,7 @@ def dc_mean(vin, osr_sel, corner, channels, outputs=DC_OUTPUTS, seed=SEED, mode=
 
 
 def model_gap(folder, header, netlist, vdd, vin, osr_sel, transistor_mean_fs):
-    corner, channels = dc_blocks(folder, header, netlist, vdd)
+    corner, channels = dc_blocks(folder, header, netlist, vdd, osr_sel)
     mean = dc_mean(vin, osr_sel, corner, channels)
     cpu = sum(corner.cpu_seconds.values()) + sum(channels.cpu_seconds.values())
     return ModelGap(100.0 * abs(mean - transistor_mean_fs), 100.0 * (mean - vin), mean, cpu)

@@ -188,11 +188,21 @@ def simulate_corner(folder, header, netlist, vdd):
                         tuple(noise), cs_ci, a2, b2, leak2, g, cpu)
 
 
-def simulate_channels(folder, header, netlist, vdd):
+def simulate_channels(folder, header, netlist, vdd, osr_sel):
+    """Channel offsets and DAC ratios with the resonator in the state of one mode.
+
+    In OSR 5 the resonator's Cg switches onto the Cs1 top plates each clock;
+    in OSR 15 it is shorted and idle, so each mode has its own offsets.
+    """
     # reltol 3e-4 and a 10 ns step read the four offsets within 4 uV of
     # reltol 1e-5 and 2 ns, in a third of the timepoints
-    deck = _deck(folder, "offset", header, netlist, vdd, "model_offset.inc", "reltol=3e-4 vntol=1e-7",
+    name = f"offset{5 if osr_sel == 0 else 15}"
+    deck = _deck(folder, name, header, netlist, vdd, "model_offset.inc", "reltol=3e-4 vntol=1e-7",
+                 before=[f".param res_osr5={1 if osr_sel == 0 else 0}"],
                  includes=[ROOT / "circuit/channel.sp"])
+    waves = folder / "offset.txt"
+    if waves.exists():
+        waves.unlink()
     _, cpu = run(deck)
-    offsets, dacs = channel_figures(read_waves(folder / "offset.txt", 4))
-    return ChannelBlocks(offsets, dacs, {"offset": cpu})
+    offsets, dacs = channel_figures(read_waves(waves, 4))
+    return ChannelBlocks(offsets, dacs, {name: cpu})

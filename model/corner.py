@@ -76,24 +76,25 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED", "").strip() or 0)
 
     corner = simulate_corner(folder, header, netlist, vdd)
-    channels = simulate_channels(folder, header, netlist, vdd)
-    spice_cpu = {**corner.cpu_seconds, **channels.cpu_seconds}
+    channels = {osr_sel: simulate_channels(folder, header, netlist, vdd, osr_sel) for osr_sel in (1, 0)}
+    spice_cpu = {**corner.cpu_seconds, **channels[1].cpu_seconds, **channels[0].cpu_seconds}
 
-    sndr15, sfdr15, peaks15, _ = worst_figures(corner, channels, 1, seed)
-    sndr5, _, peaks5, _ = worst_figures(corner, channels, 0, seed)
+    sndr15, sfdr15, peaks15, _ = worst_figures(corner, channels[1], 1, seed)
+    sndr5, _, peaks5, _ = worst_figures(corner, channels[0], 0, seed)
     peaks = np.maximum(peaks15, peaks5)
 
     print(f"sndr_osr15_db = {sndr15:.2f}")
     print(f"sndr_osr5_db = {sndr5:.2f}")
     print(f"sfdr_osr15_db = {sfdr15:.2f}")
-    for name, mode in (("osr15", MODES[1]), ("osr5", MODES[0])):
-        dc, quarter, half = offset_tones(channels.offsets_v, mode)
+    for osr_sel, name in ((1, "osr15"), (0, "osr5")):
+        dc, quarter, half = offset_tones(channels[osr_sel].offsets_v, MODES[osr_sel])
         print(f"offset_tone_dc_{name}_uv = {1e6 * dc:.2f}")
         print(f"offset_tone_quarter_{name}_uv = {1e6 * quarter:.2f}")
         print(f"offset_tone_half_{name}_uv = {1e6 * half:.2f}")
-    for channel, (offset, dac) in enumerate(zip(channels.offsets_v, channels.dac)):
-        print(f"channel{channel}_offset_uv = {1e6 * offset:.2f}")
-        print(f"channel{channel}_dac_ratio = {dac:.6f}")
+    for osr_sel, name in ((1, "osr15"), (0, "osr5")):
+        for channel, (offset, dac) in enumerate(zip(channels[osr_sel].offsets_v, channels[osr_sel].dac)):
+            print(f"channel{channel}_offset_{name}_uv = {1e6 * offset:.2f}")
+            print(f"channel{channel}_dac_ratio_{name} = {dac:.6f}")
     print(f"ota1_gain_min_db = {20 * np.log10(corner.ota1_gain.min()):.2f}")
     print(f"ota2_gain_min_db = {20 * np.log10(corner.ota2_gain.min()):.2f}")
     print(f"settling_residue_full_ppm = {1e6 * corner.settle_residue[-1]:.3g}")
