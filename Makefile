@@ -80,7 +80,8 @@ plots: deps rtl layout
 flow: deps
 	$(PYTHON) flow/run_flow.py
 
-test: deps rtl
+# The P/N symmetry cases read the front end's extraction.
+test: deps rtl layout
 	$(PYTHON) -m pytest -q tests
 
 # The smaller configurations run beside the converter's, with their logs

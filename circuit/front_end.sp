@@ -16,7 +16,7 @@ XMP  A  ENB  B  VDD  sky130_fd_pr__pfet_01v8  w={wp} l=0.15 ad={wp*0.29} as={wp*
 .subckt fe_ota1 VDD VSS GA GB OA OB CMC VBP VCP VFOLD
 
 * input pair and tail
-XMT     TAIL   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8  w=100   l=0.5   ad=29     as=29     pd=200.58 ps=200.58  $ 100 uA, Vsd 0.23 V left at ss_cold
+XMT     TAIL   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8  w=100   l=0.5   ad=29     as=29     pd=200.58 ps=200.58  $ 85 uA (tt), 80 uA and Vsd 0.18 V at ss_cold with 0.45 V inputs, Vdsat 0.10 V
 XM1     FA     GA     TAIL   TAIL sky130_fd_pr__pfet_01v8  w=100   l=0.3   ad=29     as=29     pd=200.58 ps=200.58  $ short L, Vsg 1.0 V at ss_cold with VCM 0.45 V
 XM2     FB     GB     TAIL   TAIL sky130_fd_pr__pfet_01v8  w=100   l=0.3   ad=29     as=29     pd=200.58 ps=200.58  $ 0.5 uA/um, gm/ID 15, gm 0.65 mS
 
@@ -29,7 +29,7 @@ XM5     OA     GCA    FA     VSS  sky130_fd_pr__nfet_01v8  w=100   l=0.5   ad=29
 XM6     OB     GCB    FB     VSS  sky130_fd_pr__nfet_01v8  w=100   l=0.5   ad=29     as=29     pd=200.58 ps=200.58  $ output resistance comes from the boost
 
 * PMOS cascode loads
-XM7     PA     VBP    VDD    VDD  sky130_fd_pr__pfet_01v8  w=50    l=0.5   ad=14.5   as=14.5   pd=100.58 ps=100.58  $ 50 uA, 5x the bias diode
+XM7     PA     VBP    VDD    VDD  sky130_fd_pr__pfet_01v8  w=50    l=0.5   ad=14.5   as=14.5   pd=100.58 ps=100.58  $ 43 uA (tt), 41 uA (ss_cold), 5x the bias diode at a lower Vsd
 XM8     PB     VBP    VDD    VDD  sky130_fd_pr__pfet_01v8  w=50    l=0.5   ad=14.5   as=14.5   pd=100.58 ps=100.58
 XM9     OA     VCP    PA     VDD  sky130_fd_pr__pfet_01v8  w=50    l=0.5   ad=14.5   as=14.5   pd=100.58 ps=100.58  $ 1 uA/um, Vsd 0.9 V spare at 0.50 V out
 XM10    OB     VCP    PB     VDD  sky130_fd_pr__pfet_01v8  w=50    l=0.5   ad=14.5   as=14.5   pd=100.58 ps=100.58
@@ -96,7 +96,7 @@ XMS5    TP     P2     SUMP   VSS  sky130_fd_pr__nfet_01v8  w=8     l=0.15  ad=2.
 XMS6    TN     P2     SUMN   VSS  sky130_fd_pr__nfet_01v8  w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58 
 
 * input chopper
-XMC1    SUMP   CHOP   GA     VSS  sky130_fd_pr__nfet_01v8  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ near 0.45 V, below 250 ohm
+XMC1    SUMP   CHOP   GA     VSS  sky130_fd_pr__nfet_01v8  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 300 to 335 ohm over 0.40 to 0.45 V at ss_cold
 XMC2    SUMN   CHOP   GB     VSS  sky130_fd_pr__nfet_01v8  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58  
 XMC3    SUMP   CHOPB  GB     VSS  sky130_fd_pr__nfet_01v8  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58  
 XMC4    SUMN   CHOPB  GA     VSS  sky130_fd_pr__nfet_01v8  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58  

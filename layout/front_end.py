@@ -28,6 +28,7 @@ UNIT      = 15.66    # Cs1 and Ci1 unit
 GAP       = 4.0      # between units, holds one feed line 1.7 um clear of each capm (Magic asks 1.34)
 PITCH     = UNIT + GAP
 EXTEND    = 1.2      # dummy plate beyond its capm, holds the shorting vias
+LINES     = (2.2, 3.3, 4.4, 5.5, 6.6)   # shields and plate lines beyond the ring, 0.5 um apart
 
 # ---------------------------------------------------------------------------
 # Nets
@@ -40,24 +41,23 @@ TWINS = [("BP", "BN"), ("TP", "TN"), ("HP", "HN"), ("VINP", "VINN"), ("SUMP", "S
          ("FA", "FB"), ("OA", "OB"), ("OUTP", "OUTN"), ("GCA", "GCB"), ("BDA", "BDB"), ("BTA", "BTB"),
          ("PA", "PB"), ("RA1T", "RB1T"), ("RA1B", "RB1B"), ("RA2T", "RB2T"), ("RA2B", "RB2B")]
 
-SAMPLED = [("BP", "BN"), ("TP", "TN"), ("HP", "HN"), ("VINP", "VINN")]
-TWIN = {**dict(SAMPLED), **{negative: positive for positive, negative in SAMPLED}}
+TWIN = {**dict(TWINS), **{negative: positive for positive, negative in TWINS}}
 
 cell = gdstk.Cell("front_end")
+mirror = None                    # axis of the island being drawn mirrored
 
 
 def order(nets):
     """Buses or trunks in a mirrored order, so that each side of the converter
     sees the same neighbours, then the supplies and biases, then the clocks.
-
-    The supply stubs of a row then run up between the signal stubs and the
-    clock risers.
     """
     rank = {}
     for i, (positive, negative) in enumerate(TWINS):
         rank[positive], rank[negative] = i, 2 * len(TWINS) - i
-    last = 2 * len(TWINS) + 1
-    signals = sorted((net for net in nets if net not in CLOCKS), key=lambda net: (rank.get(net, last), net))
+    supplies = {"VDD": 2 * len(TWINS) + 1, "VSS": 2 * len(TWINS) + 1}
+    last = 2 * len(TWINS) + 2
+    signals = sorted((net for net in nets if net not in CLOCKS),
+                     key=lambda net: (rank.get(net, supplies.get(net, last)), net))
     return signals, sorted(net for net in nets if net in CLOCKS)
 
 
@@ -67,6 +67,8 @@ def snap(value):
 
 def box(layer, x0, y0, x1, y1):
     number, datatype = LAYER[layer]
+    if mirror is not None:
+        x0, x1 = 2 * mirror - x0, 2 * mirror - x1
     cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
                              layer=number, datatype=datatype))
 
@@ -111,26 +113,37 @@ def bar(y, xs, strap):
         box("met1", min(xs) - 0.145, y + 0.08, max(xs) + 0.145, y + 0.37)
 
 
-def island(x0, y0, kind, w, l, sd, gates, body, stubs):
+def island(x0, y0, kind, w, l, sd, gates, body, stubs, flip=False, dummies=False):
     """One diffusion with its gates, bars, well tap and risers; returns its right edge.
 
     The first of two gate nets is contacted above the diffusion, the other
     (or the only one) below it, where a met1 strap runs the length of the bar.
+    A flipped island is the mirror image of the unflipped one in the same
+    footprint. Dummies are gates at both ends, tied with their outer strips
+    to the end strip's net, the left one through a pad below the diffusion and
+    the right one through a pad above it, clear of the two gate bars.
     """
+    global mirror
+    if dummies:
+        sd, gates = [sd[0]] + sd + [sd[-1]], [None] + gates + [None]
     yd = y0 + 1.85
     x1 = x0 + len(sd) * SD + len(gates) * l
+    mirror = (x0 + x1) / 2 - 0.65 if flip else None
+    at = (lambda x: 2 * mirror - x) if flip else (lambda x: x)
     box("diff", x0, yd, x1, yd + w)
     box("nsdm" if kind == "n" else "psdm", x0 - 0.125, yd - 0.125, x1 + 0.125, yd + w + 0.125)
 
     for i, net in enumerate(sd):
         x = x0 + i * (SD + l) + SD / 2
-        stubs.append((net, x, strip(x, yd, w)))
+        stubs.append((net, at(x), strip(x, yd, w)))
 
-    names = list(dict.fromkeys(gates))
+    names = [net for net in dict.fromkeys(gates) if net]
     top = names[0] if len(names) == 2 else None
     tops, bottoms = [], []
     for i, net in enumerate(gates):
         x = x0 + SD + i * (SD + l)
+        if net is None:
+            continue
         if net == top:
             box("poly", x, yd - 0.13, x + l, yd + w + 0.85)
             tops.append(x + l / 2)
@@ -138,12 +151,23 @@ def island(x0, y0, kind, w, l, sd, gates, body, stubs):
             box("poly", x, y0 + 1.0, x + l, yd + w + 0.13)
             bottoms.append(x + l / 2)
 
+    # end dummies
+    if dummies:
+        for xs, xg, y, low, high, side in ((x0 + SD / 2, x0 + SD, y0 + 1.0, y0 + 1.0, yd + w + 0.13, -1),
+                                           (x1 - SD / 2, x1 - SD - l, yd + w + 0.4, yd - 0.13, yd + w + 0.85, 1)):
+            box("poly", xg, low, xg + l, high)
+            box("poly", xs + 0.2 * side, y, xg + l / 2, y + 0.45)
+            box("npc", xs - 0.185, y + 0.04, xs + 0.185, y + 0.41)
+            box("licon", xs - 0.085, y + 0.14, xs + 0.085, y + 0.31)
+            box("li", xs - 0.165, y + 0.06, xs + 0.165, y + 0.39)
+            box("li", xs - 0.085, min(y + 0.2, yd + 0.3), xs + 0.085, max(y + 0.2, yd + w - 0.3))
+
     # gate contacts
     bar(y0 + 1.0, bottoms + [x1 + 1.0], strap=True)
-    stubs.append((names[-1], x1 + 1.0, y0 + 1.08))
+    stubs.append((names[-1], at(x1 + 1.0), y0 + 1.08))
     if top:
         bar(yd + w + 0.4, [x0 - 1.0] + tops, strap=False)
-        stubs.append((top, x0 - 1.0, yd + w + 0.48))
+        stubs.append((top, at(x0 - 1.0), yd + w + 0.48))
 
     # well taps, a second one above a tall diffusion keeps every diffusion within 15 um of a tap
     taps = [y0] + ([yd + w + 1.1] if w > TALL else [])
@@ -153,10 +177,11 @@ def island(x0, y0, kind, w, l, sd, gates, body, stubs):
         cuts("licon", 0.17, 0.5, x0 - 2.17, yt + 0.1, x1 + 0.17, yt + 0.4)
         box("li", x0 - 2.25, yt + 0.085, x1 + 0.25, yt + 0.415)
         box("mcon", x0 - 2.085, yt + 0.165, x0 - 1.915, yt + 0.335)
-    stubs.append((body, x0 - 2.0, y0 + 0.105))
+    stubs.append((body, at(x0 - 2.0), y0 + 0.105))
     if kind == "p":
         box("nwell", x0 - 2.5, y0 - 0.2, x1 + 0.5, taps[-1] + (0.7 if w > TALL else w + 2.05))
-    return x1
+    mirror = None
+    return x1 + (0.7 if flip and kind == "p" else 0.0)      # the mirrored well reaches further right
 
 
 def units(pattern, parts, source):
@@ -177,7 +202,8 @@ def pair(a, b, gate_a, gate_b, pattern, source):
 
 # Wide fingers keep the extracted netlist near the schematic's device count,
 # since each finger is simulated as a transistor of its own.
-input_sd, input_gates = pair("FA", "FB", "GA", "GB", "ABBA" * 2, "TAIL")
+input_sd, input_gates = pair("FA", "FB", "GA", "GB", "ABBA", "TAIL")
+mirrored_sd, mirrored_gates = pair("FB", "FA", "GB", "GA", "ABBA", "TAIL")
 sink_sd = units("ABBA" * 4, {"A": "FA", "B": "FB"}, "VSS")
 bias_sd = units("AB", {"A": "NREF", "B": "VCP"}, "VSS")
 load_sd = units("TTDEEDTT", {"T": "TAIL", "D": "PA", "E": "PB"}, "VDD")
@@ -195,8 +221,10 @@ ROWS = [
     ("p", [(12.5, 0.5, load_sd, ["IB"] * (len(load_sd) - 1), "VDD"),
            (5, 0.5, mirror_sd, ["IB"] * (len(mirror_sd) - 1), "VDD"),
            (4, 0.5, ["VDD", "BTA", "VDD", "BTB", "VDD"], ["IB"] * 4, "VDD")]),
-    # input pair and boost inputs, each in its own well
-    ("p", [(12.5, 0.3, input_sd, input_gates, "TAIL"),
+    # input pair and boost inputs, each in its own well, the pair as an ABBA
+    # island and its mirror image with the sides exchanged, dummies at the ends
+    ("p", [(12.5, 0.3, input_sd, input_gates, "TAIL", {"dummies": True}),
+           (12.5, 0.3, mirrored_sd, mirrored_gates, "TAIL", {"dummies": True, "flip": True}),
            (4, 1, ["BDA", "BTA", "GCA"], ["NCS", "FA"], "BTA"),
            (4, 1, ["BDB", "BTB", "GCB"], ["NCS", "FB"], "BTB")]),
     # NMOS bias and boost loads
@@ -218,15 +246,19 @@ ROWS = [
         + [(1, 0.15, ["NREF", side + "1B", "CMC", side + "2B", "NREF"], ["P1", "P2"] * 2, "VSS")
            for side in ("RA", "RB")]),
     # sampling, reference and chopper switches, the two sides drawn alike and
-    # each sampled plate kept away from the risers of the clocks that release it
+    # each sampled plate kept away from the risers of the clocks that release it.
+    # Each chopper is an island and its mirror image with the sides exchanged,
+    # so that every net owns one end strip and each clock meets both sides alike.
     ("n", [(8, 0.15, ["BP", "VREFN"], ["DN"], "VSS"),
            (8, 0.15, ["BN", "VREFN"], ["DP"], "VSS"),
            (4, 0.15, ["TP", "VSS"], ["P1"], "VSS"),
            (8, 0.15, ["SUMP", "TP"], ["P2"], "VSS"),
            (4, 0.15, ["TN", "VSS"], ["P1"], "VSS"),
            (8, 0.15, ["SUMN", "TN"], ["P2"], "VSS"),
-           (4, 0.15, ["GA", "SUMP", "GB", "SUMN", "GA"], ["CHOP", "CHOPB"] * 2, "VSS"),
-           (10, 0.15, ["OUTP", "OA", "OUTN", "OB", "OUTP"], ["CHOP", "CHOPB"] * 2, "VSS")]),
+           (4, 0.15, ["GA", "SUMP", "GB"], ["CHOP", "CHOPB"], "VSS"),
+           (4, 0.15, ["GB", "SUMN", "GA"], ["CHOP", "CHOPB"], "VSS", {"flip": True}),
+           (10, 0.15, ["OUTP", "OA", "OUTN"], ["CHOP", "CHOPB"], "VSS"),
+           (10, 0.15, ["OUTN", "OB", "OUTP"], ["CHOP", "CHOPB"], "VSS", {"flip": True})]),
     # Hadamard and sampling gates, NMOS then PMOS halves
     ("n", [(20, 0.15, ["BP", "HP"], ["P1D"], "VSS"),
            (20, 0.15, ["VINP", "HP", "VINN"], ["H", "HB"], "VSS"),
@@ -326,29 +358,54 @@ def array(x0, y0, rows, nets, lines):
         box("met3", feed[column], below - 0.3, inner, below + 0.3)
         box("met4", feed[column], above - 0.3, inner, above + 0.3)
 
-    # Feeds through the ring and the lines beyond it. Both sides get two
-    # feeds and a line of the same length and layer, so that their plates
-    # carry equal wiring.
+    # A shield runs up every gap to the ring, so that each plate edge faces
+    # VSS at the same spacing, the edge columns' dummies included. Its met4
+    # half stops short of the top plate feeds.
+    for column in range(1, columns):
+        x = gap(column)
+        box("met3", x - 0.3, below + 0.8, x + 0.3, corner(rows + 1, 0)[1] + UNIT / 2)
+        box("met4", x - 0.3, low, x + 0.3, above - 0.6)
+        cuts("via3", 0.2, 1.0, x - 0.1, low + 0.3, x + 0.1, above - 0.9)
+
+    # Feeds through the ring and the lines beyond it. Each line runs between
+    # two shields at the same spacing all the way to its trunk, and the inner
+    # and outer places alternate, P top plates inside above the ring and N
+    # bottom plates inside below it.
+    (top_p, bottom_p), (top_n, bottom_n) = nets
+    feeds_p, feeds_n = (gap(1), gap(5)), (gap(2), gap(4))
     bottom_edge, top_edge = corner(0, 0)[1], corner(rows + 1, 0)[1] + UNIT
     start, end = x0 - 3.0, gap(5) + 0.3
-    for (top, bottom), xs, offset in zip(nets, ((gap(1), gap(5)), (gap(2), gap(4))), (3.5, 2.2)):
-        for x in xs:
-            box("met4", x - 0.3, above - 0.3, x + 0.3, top_edge + offset + 0.3)
-            box("met3", x - 0.3, bottom_edge - offset - 0.3, x + 0.3, below + 0.3)
-        box("met3", start - 0.3, top_edge + offset - 0.3, end, top_edge + offset + 0.3)
-        box("met4", start - 0.3, bottom_edge - offset - 0.3, end, bottom_edge - offset + 0.3)
-        for x in xs + (start,):
-            via("via3", x, top_edge + offset, 0.2)
-        for x in xs:
-            via("via3", x, bottom_edge - offset, 0.2)
-        lines.append((top, top_edge + offset, start))
-        lines.append((bottom, bottom_edge - offset, start))
-
-    # ring to VSS from the top right corner
     xv = corner(0, columns - 1)[0] + UNIT / 2
-    box("met4", xv - 1, top_edge + 1.0, xv + 1, top_edge + 5.1)
-    lines.append(("VSS", top_edge + 4.8, xv))
-    return top_edge + 5.1
+    first, inner, middle, outer, rim = LINES
+    for net, xs, offset in ((top_p, feeds_p, inner), (top_n, feeds_n, outer)):
+        y = top_edge + offset
+        for x in xs:
+            box("met4", x - 0.3, above - 0.3, x + 0.3, y + 0.3)
+        box("met3", start - 0.3, y - 0.3, end, y + 0.3)
+        for x in xs + (start,):
+            via("via3", x, y, 0.2)
+        lines.append((net, y, start))
+    for net, xs, offset in ((bottom_n, feeds_n, inner), (bottom_p, feeds_p, outer)):
+        y = bottom_edge - offset
+        for x in xs:
+            box("met3", x - 0.3, y - 0.3, x + 0.3, below + 0.3)
+            via("via3", x, y, 0.2)
+        box("met4", start - 0.3, y - 0.3, end, y + 0.3)
+        lines.append((net, y, start))
+
+    # shields, tied to the ring at the right corners
+    box("met4", xv - 1, top_edge + 1.0, xv + 1, top_edge + rim + 0.3)
+    box("met4", xv - 1, bottom_edge - rim - 0.3, xv + 1, bottom_edge - 1.0)
+    for offset in (first, middle, rim):
+        y = top_edge + offset
+        box("met3", start - 0.3, y - 0.3, xv + 0.3, y + 0.3)
+        via("via3", start, y, 0.2)
+        via("via3", xv, y, 0.2)
+        lines.append(("VSS", y, start))
+        y = bottom_edge - offset
+        box("met4", start - 0.3, y - 0.3, xv, y + 0.3)
+        lines.append(("VSS", y, start))
+    return top_edge + rim + 0.3
 
 
 # ---------------------------------------------------------------------------
@@ -358,25 +415,30 @@ def build():
     placed, y0, right = [], 2.0, 0.0
     for kind, islands in ROWS:
         stubs, x = [], 3.0
-        for w, l, sd, gates, body in islands:
-            x = island(x, y0, kind, w, l, sd, gates, body, stubs) + ISLAND
+        for w, l, sd, gates, body, *options in islands:
+            x = island(x, y0, kind, w, l, sd, gates, body, stubs, **(options[0] if options else {})) + ISLAND
         right = max(right, x)
         signals, clocks = order({net for net, _, _ in stubs})
         widest = max(w for w, *_ in islands)
         base = y0 + 1.85 + widest + (2.4 if widest > TALL else 1.6)
-        # buses: signals, one supply shield, clocks
-        buses = {net: base + BUS * i for i, net in enumerate(signals)}
-        shields = [("VSS" if kind == "n" else "VDD", base + BUS * len(signals))] if clocks else []
-        buses.update({net: base + BUS * (len(signals) + 1 + i) for i, net in enumerate(clocks)})
-        # On the sampled nets a stub runs on to the height of its twin's bus,
-        # and a bus spans its twin's too, so that both sides see equal
-        # lengths beside their neighbours.
+        # buses: supply shield, twins, supply shield, biases, supply shield, clocks
+        supply = "VSS" if kind == "n" else "VDD"
+        twins = [net for net in signals if net in TWIN]
+        biases = [net for net in signals if net not in TWIN and net != supply]
+        stack = [None] + twins + [supply] + biases + ([None] + clocks if clocks else [])
+        buses = {net: base + BUS * i for i, net in enumerate(stack) if net}
+        shields = [(supply, base + BUS * i) for i, net in enumerate(stack) if not net]
+        if supply not in signals:
+            shields.append((supply, buses.pop(supply)))
+        # A stub runs on to the height of its twin's bus, and a bus spans its
+        # twin's too, so that both sides see equal lengths beside their
+        # neighbours.
         for net, x, foot in stubs:
             top = max(buses[net], buses.get(TWIN.get(net), 0.0))
             box("met1", x - 0.145, foot, x + 0.145, top + 0.2)
             via("via1", x, buses[net], 0.15)
         placed.append((stubs, buses, shields))
-        y0 = max(buses.values()) + 1.8
+        y0 = max([*buses.values()] + [yb for _, yb in shields]) + 1.8
 
     # trunks for nets that leave their row
     lines = []
@@ -387,15 +449,23 @@ def build():
     cap_nets = {net for pair in CI + CS for net in pair} | {net for _, *pair in SMALL for net in pair} | {"VSS"}
     signals, clocks = order({net for net, count in counts.items() if count > 1} | cap_nets | set(PORTS))
     signals.remove("VSS")
-    trunked = clocks + ["VSS"] + signals           # VSS shields the clocks from the rest
+    # Each twin pair's trunks sit side by side between VSS shield trunks, so
+    # that both see the same neighbours and are crossed by the same buses.
+    twins = [pair for pair in TWINS if pair[0] in signals and pair[1] in signals]
+    slots = clocks + ["VSS"]
+    for pair in twins:
+        slots += [*pair, None]
+    slots += [net for net in signals if not any(net in pair for pair in twins)]
+    trunked = [net for net in slots if net]
     channel = right + 1.0
-    trunk_x = {net: channel + 0.3 + TRUNK * i for i, net in enumerate(trunked)}
-    column = channel + TRUNK * len(trunked) + 6.0
+    trunk_x = {net: channel + 0.3 + TRUNK * i for i, net in enumerate(slots) if net}
+    shield_x = [channel + 0.3 + TRUNK * i for i, net in enumerate(slots) if not net]
+    column = channel + TRUNK * len(slots) + 6.0
 
     # capacitors right of the channel, Cs1 and the small ones between it and Ci1
     ci_x = column + 6 * PITCH + 10.0
     top = array(ci_x, 6.0, 11, CI, lines)
-    cs_y = top - 5.1 - 3.6 - 3 * PITCH + GAP
+    cs_y = top - LINES[-1] - 0.3 - 5.0 - 3 * PITCH + GAP
     array(column + 4.0, cs_y, 1, CS, lines)
     y = cs_y - 3.8 - 3.5
     for a, top_net, bottom_net in SMALL:
@@ -414,13 +484,19 @@ def build():
                 via("via2", trunk_x[net], yb, 0.2)
                 reach[net].append(yb)
         for net, yb in shields:
-            box("met2", 0.5, yb - 0.2, trunk_x[net] + 0.3, yb + 0.2)
-            via("via2", trunk_x[net], yb, 0.2)
+            taps = [trunk_x[net]] + (shield_x if net == "VSS" else [])
+            box("met2", 0.5, yb - 0.2, max(taps) + 0.3, yb + 0.2)
+            for x in taps:
+                via("via2", x, yb, 0.2)
             reach[net].append(yb)
     for net, yl, start in lines:
-        box("met4", trunk_x[net] - 0.3, yl - 0.3, start + 0.3, yl + 0.3)
+        end = min(trunk_x[name] for name in (net, TWIN.get(net, net)))
+        box("met4", end - 0.3, yl - 0.3, start + 0.3, yl + 0.3)
         via("via3", trunk_x[net], yl, 0.2)
         reach[net].append(yl)
+    span = [y for ys in reach.values() for y in ys]
+    for x in shield_x:
+        box("met3", x - 0.3, min(span) - 0.3, x + 0.3, max(span) + 0.3)
     for net, ys in reach.items():
         x = trunk_x[net]
         ys = ys or [2.0, 4.0]           # a port that the circuit leaves unused

@@ -7,7 +7,7 @@
     python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice
 
 Magic extracts every gate finger as a device of its own, so the drawn front
-end reaches ngspice as 152 transistors, most of them fingers of wide
+end reaches ngspice as 156 transistors, most of them fingers of wide
 schematic devices. Fingers
 with the same model, gate, bulk, channel length and finger width, between
 the same two nets, become one device with nf fingers and w the sum of their
