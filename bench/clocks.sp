@@ -18,17 +18,31 @@ Xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db stb clock_gen
 * ---------------------------------------------------------------------------
 * Four-channel gate load
 * ---------------------------------------------------------------------------
-* four front ends at 60 fF and 30 fF, four back ends at 40 fF and 20 fF,
-* 50 fF wire estimate for each tree
-.param ltrue={4*60f+4*40f+50f} lcomp={4*30f+4*20f+50f} lstb={4*25f+50f}
-Cl_p1    p1    0  {ltrue}
-Cl_p1d   p1d   0  {ltrue}
-Cl_p2    p2    0  {ltrue}
-Cl_p2d   p2d   0  {ltrue}
-Cl_p1b   p1b   0  {lcomp}
-Cl_p1db  p1db  0  {lcomp}
-Cl_p2b   p2b   0  {lcomp}
-Cl_p2db  p2db  0  {lcomp}
+* Gate charge of one clock edge on the extracted front_end and the back_end
+* schematic, the larger of 0.15 and 0.75 V inputs at ff_cold, four channels
+* and the 50 fF top-level wire estimate of each net:
+*
+*   net     front end   back end
+*   P1      61 fF        9 fF
+*   P1D     71 fF       16 fF
+*   P2      67 fF       10 fF
+*   P2D      1 fF       21 fF
+*   P1DB    42 fF        0
+*   STB      0          11 fF
+*
+* P1B, P2B and P2DB reach no gate in either cell (under 1 fF of wire). The
+* Hadamard generator's clock input on LCLK (P2B) is not included.
+.param lp1={4*70f+50f}  lp1d={4*87f+50f}  lp2={4*77f+50f}  lp2d={4*22f+50f}
+.param lp1b={4*1f+50f}  lp1db={4*42f+50f} lp2b={4*1f+50f}  lp2db={4*1f+50f}
+.param lstb={4*11f+50f}
+Cl_p1    p1    0  {lp1}
+Cl_p1d   p1d   0  {lp1d}
+Cl_p2    p2    0  {lp2}
+Cl_p2d   p2d   0  {lp2d}
+Cl_p1b   p1b   0  {lp1b}
+Cl_p1db  p1db  0  {lp1db}
+Cl_p2b   p2b   0  {lp2b}
+Cl_p2db  p2db  0  {lp2db}
 Cl_stb   stb   0  {lstb}
 
 .tran 20p 420n

@@ -10,16 +10,18 @@ Vdd  vdd  0  {vdd}
 * ---------------------------------------------------------------------------
 * Clocks, 5 MHz, 1 ns edges, 100 ohm drivers
 * ---------------------------------------------------------------------------
-Vp1    p1_s    0  PULSE(0 {vdd} 2n   1n 1n 95n 200n)
-Vp1b   p1b_s   0  PULSE({vdd} 0 2n   1n 1n 95n 200n)
-Vp1d   p1d_s   0  PULSE(0 {vdd} 2n   1n 1n 97n 200n)
-Vp1db  p1db_s  0  PULSE({vdd} 0 2n   1n 1n 97n 200n)
-Vp2    p2_s    0  PULSE(0 {vdd} 102n 1n 1n 95n 200n)
-Vp2b   p2b_s   0  PULSE({vdd} 0 102n 1n 1n 95n 200n)
-Vp2d   p2d_s   0  PULSE(0 {vdd} 102n 1n 1n 97n 200n)
-Vp2db  p2db_s  0  PULSE({vdd} 0 102n 1n 1n 97n 200n)
-Vchop  chop_s  0  PULSE({vdd} 0 200n 1n 1n 199n 400n)
-Vchopb chopb_s 0  PULSE(0 {vdd} 200n 1n 1n 199n 400n)
+* Phase 2 of clock 2 and the chopper phase are held to the end of the run, so
+* the integrator reaches its own final value with no further clock edge.
+Vp1    p1_s    0  PWL(0 0 2n 0 3n {vdd} 98n {vdd} 99n 0 202n 0 203n {vdd} 298n {vdd} 299n 0 402n 0 403n {vdd} 498n {vdd} 499n 0)
+Vp1b   p1b_s   0  PWL(0 {vdd} 2n {vdd} 3n 0 98n 0 99n {vdd} 202n {vdd} 203n 0 298n 0 299n {vdd} 402n {vdd} 403n 0 498n 0 499n {vdd})
+Vp1d   p1d_s   0  PWL(0 0 2n 0 3n {vdd} 100n {vdd} 101n 0 202n 0 203n {vdd} 300n {vdd} 301n 0 402n 0 403n {vdd} 500n {vdd} 501n 0)
+Vp1db  p1db_s  0  PWL(0 {vdd} 2n {vdd} 3n 0 100n 0 101n {vdd} 202n {vdd} 203n 0 300n 0 301n {vdd} 402n {vdd} 403n 0 500n 0 501n {vdd})
+Vp2    p2_s    0  PWL(0 0 102n 0 103n {vdd} 198n {vdd} 199n 0 302n 0 303n {vdd} 398n {vdd} 399n 0 502n 0 503n {vdd})
+Vp2b   p2b_s   0  PWL(0 {vdd} 102n {vdd} 103n 0 198n 0 199n {vdd} 302n {vdd} 303n 0 398n 0 399n {vdd} 502n {vdd} 503n 0)
+Vp2d   p2d_s   0  PWL(0 0 102n 0 103n {vdd} 200n {vdd} 201n 0 302n 0 303n {vdd} 400n {vdd} 401n 0 502n 0 503n {vdd})
+Vp2db  p2db_s  0  PWL(0 {vdd} 102n {vdd} 103n 0 200n 0 201n {vdd} 302n {vdd} 303n 0 400n 0 401n {vdd} 502n {vdd} 503n 0)
+Vchop  chop_s  0  PWL(0 {vdd} 200n {vdd} 201n 0 400n 0 401n {vdd})
+Vchopb chopb_s 0  PWL(0 0 200n 0 201n {vdd} 400n {vdd} 401n 0)
 Rp1    p1_s    p1     100
 Rp1b   p1b_s   p1b    100
 Rp1d   p1d_s   p1d    100
@@ -34,8 +36,8 @@ Rh     vdd     h      100
 Rhb    hb      0      100
 
 * DAC select, clocks 0 and 2 (dx) or clock 1 (dy)
-Vdx    dx_s    0  PWL(0 0 102n 0 103n {vdd} 200n {vdd} 201n 0 502n 0 503n {vdd} 600n {vdd} 601n 0)
-Vdxb   dxb_s   0  PWL(0 {vdd} 102n {vdd} 103n 0 200n 0 201n {vdd} 502n {vdd} 503n 0 600n 0 601n {vdd})
+Vdx    dx_s    0  PWL(0 0 102n 0 103n {vdd} 200n {vdd} 201n 0 502n 0 503n {vdd})
+Vdxb   dxb_s   0  PWL(0 {vdd} 102n {vdd} 103n 0 200n 0 201n {vdd} 502n {vdd} 503n 0)
 Vdy    dy_s    0  PWL(0 0 302n 0 303n {vdd} 400n {vdd} 401n 0)
 Vdyb   dyb_s   0  PWL(0 {vdd} 302n {vdd} 303n 0 400n 0 401n {vdd})
 Rdx    dx_s    dx     100
@@ -122,25 +124,57 @@ S10 xfeb.cmc   cmb0   init 0 fe_init
 * ---------------------------------------------------------------------------
 * Run and measure, phase 2 of clock 2 starts at 502 ns
 * ---------------------------------------------------------------------------
+* The final value is read at 897 ns, after 395 ns of phase 2, so a slow
+* doublet tail of the cascode boost counts against the settling time. A
+* normal phase 2 ends at 597 ns, and the error left there is printed too.
 .control
 set num_threads=1
-save outpa outna outpb outnb
-tran 0.05n 600n 0 0.2n
+save outpa outna outpb outnb xfea.sump xfea.sumn xfeb.sump xfeb.sumn
+tran 0.05n 900n 0 0.2n
 let vda = v(outpa) - v(outna)
 let vdb = v(outpb) - v(outnb)
-meas tran finala find vda at=597n
-meas tran finalb find vdb at=597n
+meas tran finala find vda at=897n
+meas tran finalb find vdb at=897n
 meas tran starta find vda at=500n
 meas tran startb find vdb at=500n
+meas tran enda find vda at=597n
+meas tran endb find vdb at=597n
 let band = 0.001*2/11
 let erra = abs(vda - finala)
 let errb = abs(vdb - finalb)
-meas tran lasta when erra=band fall=last from=502n to=597n
-meas tran lastb when errb=band fall=last from=502n to=597n
+meas tran lasta when erra=band fall=last from=502n to=897n
+meas tran lastb when errb=band fall=last from=502n to=897n
 let settle_ns = (max(lasta, lastb) - 502n)*1e9
 let step_a_v = finala - starta
 let step_b_v = finalb - startb
+let left_a_uv = (enda - finala)*1e6
+let left_b_uv = (endb - finalb)*1e6
 print step_a_v step_b_v starta finalb
+print left_a_uv left_b_uv
+
+* INT1 outputs and summing nodes over the P2D kick, per side
+meas tran opa_lo min v(outpa) from=502n to=540n
+meas tran opa_hi max v(outpa) from=502n to=540n
+meas tran ona_lo min v(outna) from=502n to=540n
+meas tran ona_hi max v(outna) from=502n to=540n
+meas tran opb_lo min v(outpb) from=502n to=540n
+meas tran opb_hi max v(outpb) from=502n to=540n
+meas tran onb_lo min v(outnb) from=502n to=540n
+meas tran onb_hi max v(outnb) from=502n to=540n
+let kick_lo_v = min(min(opa_lo, ona_lo), min(opb_lo, onb_lo))
+let kick_hi_v = max(max(opa_hi, ona_hi), max(opb_hi, onb_hi))
+meas tran spa_lo min v(xfea.sump) from=502n to=540n
+meas tran spa_hi max v(xfea.sump) from=502n to=540n
+meas tran sna_lo min v(xfea.sumn) from=502n to=540n
+meas tran sna_hi max v(xfea.sumn) from=502n to=540n
+meas tran spb_lo min v(xfeb.sump) from=502n to=540n
+meas tran spb_hi max v(xfeb.sump) from=502n to=540n
+meas tran snb_lo min v(xfeb.sumn) from=502n to=540n
+meas tran snb_hi max v(xfeb.sumn) from=502n to=540n
+let sum_lo_v = min(min(spa_lo, sna_lo), min(spb_lo, snb_lo))
+let sum_hi_v = max(max(spa_hi, sna_hi), max(spb_hi, snb_hi))
+print kick_lo_v kick_hi_v sum_lo_v sum_hi_v
+
 print settle_ns
 .endc
 .end

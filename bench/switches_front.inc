@@ -6,8 +6,8 @@
 * phase 1 with H and CHOP high and low, copies c and d hold phase 2 with DP
 * and DN.
 
-* signal ranges
-Bfe_vin   fe_vin   0  V = 0.20 + 0.50*v(sweep)
+* signal ranges, the input over the stable range (-4.5 dBFS)
+Bfe_vin   fe_vin   0  V = 0.15 + 0.60*v(sweep)
 Bfe_vsum  fe_vsum  0  V = 0.35 + 0.20*v(sweep)
 Bfe_vout  fe_vout  0  V = 0.30 + 0.40*v(sweep)
 Bfe_vtop  fe_vtop  0  V = 0.01 + 0.04*v(sweep)

@@ -43,7 +43,7 @@ cw_tn     TN    VSS  10f
 .ends channel
 
 * Hadamard and chopper gates see only the TG and chopper gates of one
-* channel, about 100 fF, so 2/0.15 over 1/0.15 gives edges near 1 ns
+* channel, 110 to 120 fF, so 2/0.15 over 1/0.15 gives edges near 1 ns
 .subckt channel_driver VDD VSS A Y
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -52,8 +52,9 @@ Xnor1  clkb    hold1   p1on    VDD VSS clock_nor
 Xnor2  clk     hold2   p2on    VDD VSS clock_nor
 
 * phase 1 drivers
-* Final stages from the delay table: wn 8 edges stay near 0.3 ns on about
-* 450 fF, and wn 4 serves the lighter complements.
+* Final stages from the delay table: wn 8 edges stay near 0.3 ns on the
+* 330 to 400 fF of the true phases, and wn 4 serves the complements (up to
+* 220 fF on P1DB).
 Xa1    p1on    p1pre   VDD VSS clock_inv wn=1
 Xa2    p1pre   p1mid   VDD VSS clock_inv wn=2
 Xa3    p1pre   P1      VDD VSS clock_inv wn=8
@@ -68,7 +69,7 @@ Xb3    p1dpre  P1D     VDD VSS clock_inv wn=8
 Xb4    p1dmid  P1DB    VDD VSS clock_inv wn=4
 
 * phase 1 release of phase 2
-Xf1    P1DB    f1a     VDD VSS clock_delay4 lg=1.2  $ gap 2.7 ns at ff_cold
+Xf1    P1DB    f1a     VDD VSS clock_delay4 lg=1.2  $ gap 2.6 ns at ff_cold
 Xf2    f1a     hold2   VDD VSS clock_slow lg=1.2
 
 * phase 2 drivers

@@ -73,7 +73,7 @@ XMB6    VCP    NREF   VSS    VSS  sky130_fd_pr__nfet_01v8  w=28    l=1     ad=8.
 XMB7    VCP    VCP    PCS    VDD  sky130_fd_pr__pfet_01v8  w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58   $ cascode replica at 1/5
 XMB8    PCS    VCP    VDD    VDD  sky130_fd_pr__pfet_01v8  w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ triode, load source Vsd near 0.4 V
 
-* Hadamard modulator, 20/0.15 NMOS carries 0.20 to 0.70 V at ss_cold
+* Hadamard modulator, 20/0.15 NMOS carries 0.15 to 0.75 V at ss_cold, 343 ohm at 0.75 V
 XTH1  VINP  HP  H   HB  VDD VSS  fe_tg  wn=20 wp=20
 XTH2  VINN  HN  H   HB  VDD VSS  fe_tg  wn=20 wp=20
 XTH3  VINP  HN  HB  H   VDD VSS  fe_tg  wn=20 wp=20

@@ -518,10 +518,15 @@ Cs1, Ci1, OTA1 with its boosters and CMFB) is drawn by
 ``layout/front_end.py`` in gdstk. Cs1 (4 units a side) and Ci1 (44 units a
 side) are arrays of 15.66 um cap_mim_m3_1 units in P N N P columns, so each
 array is common-centroid, inside a ring of dummies whose plates are tied to
-VSS. The OTA1 input pair is drawn ABBA ABBA, and the folding sinks and
-cascodes are interdigitated. The transistor rows sit in ten rows with their
-own buses, and a channel of met3 trunks joins them to the arrays. Every port
-is labelled on met3.
+VSS. The OTA1 input pair is drawn as two mirrored ABBA islands with a dummy
+gate at each end, tied to the tail, and the folding sinks and cascodes are
+interdigitated. Each chopper is an island and its mirror image with P and N
+swapped, so every net owns one end strip and CHOP and CHOPB couple alike to
+both sides. Every Cs1 and Ci1 plate line runs between two VSS shields at
+equal spacing, and the P and N lines alternate between the inner and outer
+positions. The transistor rows sit in ten rows with their own buses, and a
+channel of met3 trunks, each P/N pair side by side between shield trunks,
+joins them to the arrays. Every port is labelled on met3.
 
 .. image:: front_end_layout.png
    :width: 90%
@@ -532,13 +537,36 @@ checks the layout and simulates the capacitance-only extraction.
 ================================  ==============================================
 Check                             Result
 ================================  ==============================================
-Size                              379 um x 283 um (107,325 um2)
+Size                              405.5 um x 294.9 um (119,590 um2)
 DRC, KLayout deck and Magic       0 errors
 LVS, netgen                       circuits match uniquely
-Extracted wiring capacitance      3873 fF
-Extracted devices                 152 transistors (one a finger), 104 MIM units;
-                                  74 transistors after the finger merge
+Extracted wiring capacitance      4667 fF
+Extracted devices                 156 transistors (one a finger, four dummy
+                                  fingers), 104 MIM units; 75 transistors
+                                  after the finger merge
 ================================  ==============================================
+
+The P/N pairs of the extraction are held by ``tests/test_extracted_pairs.py``.
+The table gives the total capacitance of the chopped nets and the Cs1 top
+plates, from Magic's extraction of the layout (before the finger merge).
+
+================  ===================  ===============
+Pair              Total P, N (fF)      Tolerance
+================  ===================  ===============
+SUMP, SUMN        708.5, 707.0         3 % or 1 fF
+GA, GB            77.5, 75.7           3 % or 1 fF
+OA, OB            149.9, 148.1         3 % or 1 fF
+OUTP, OUTN        821.9, 821.1         3 % or 1 fF
+BP, BN            172.2, 171.1         3 % or 1 fF
+TP, TN            124.73, 124.67       0.1 fF
+================  ===================  ===============
+
+The Cs1 top plates are reset to VSS in phase 1 and charged to the summing
+node in phase 2 without chopping, so their difference gives an offset of
+about 480 uV per fF. The cascode gate nodes GCA and GCB differ by 3.7 %
+(107.9 against 103.9 fF), because the two gate capacitors are stacked in one
+column and only XCGA sits beside the shields of the Cs1 ring. That case is a
+listed miss of the pytest file.
 
 Magic adds 23 fF to 26 fF between the plates of each MIM unit beside the
 device itself, which raises Ci1 by 5.3% and Cs1 by 4.6% in the extracted
@@ -554,10 +582,9 @@ The rows and parts below are not met or not built yet. Each stands in
 =============================  ================================================================
 Item                           State
 =============================  ================================================================
-SNDR, OSR 5                    37.50 dB in one of 24 model runs against 38 dB, at the ideal limit
-Ideal model against theory     2.31 dB (worst of four phases) against 1 dB, three recorded attempts
-Chopped OTA1 residual offset   -68 to +402 uV (six samples, extracted) against +-90 uV
+Ideal model against theory     5.00 dB (worst of four phases) against 1 dB, three recorded attempts
+Chopped OTA1 residual offset   -148 to +319 uV (six samples, extracted) against +-90 uV
 Routed logic (DRC and slack)   met by hand (0 violations, 49.73 and 0.176 ns), flow outside CI
-Overload recovery              28 outputs against 20, 17 of them the reconstruction filter's span
+Overload recovery              23 outputs against 20, 17 of them the reconstruction filter's span
 CI time                        over the 45 minutes aimed at on 8 cores
 =============================  ================================================================

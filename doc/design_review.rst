@@ -213,22 +213,33 @@ covers it. A row whose test is not built yet says so.
      - The drawn chopper gives OTA1 a systematic +146.5 uV offset, because
        GA and OUTP own both end strips of each chopper island.
      - serious
-     - Two mirrored islands per chopper with CHOP and CHOPB routed alike and
-       a shield. Not built yet.
-     - Not covered yet. Listed as ``front_end_symmetry`` in the pending
-       list, with row ``ota1_offset``.
+     - Each chopper is an island and its mirror with P and N swapped, so
+       every net owns one end strip and CHOP and CHOPB couple alike to both
+       sides. The offset without mismatch at ff_cold fell from +145.2 to
+       +33.5 uV on the extraction, against a few uV aimed at, and stays
+       listed as ``front_end_symmetry``.
+     - Bench ``ota1_offset`` at ff_cold without mismatch, run by hand, and
+       its six-sample row, still missed (-148 to +319 uV, listed). The
+       clock coupling and junction-area cases of
+       ``tests/test_extracted_pairs.py``.
    * - R18
      - The Cs1 and Ci1 plate feeds are not symmetric (SUMP 58.1 fF against
        SUMN 50.3 fF to VSS).
      - minor
-     - One inner and one outer feed per side. Not built yet.
-     - Not covered yet. The pytest case on the extracted P/N capacitances
-       is listed as ``front_end_symmetry``.
+     - Every plate line runs between two VSS shields at equal spacing, with
+       P and N alternating between the inner and outer positions, and the
+       trunks run in P/N pairs between shield trunks.
+     - ``tests/test_extracted_pairs.py`` holds 14 P/N pairs of the
+       extraction to 3 % or 1 fF and TP/TN to 0.1 fF. GCA/GCB (3.7 %) is a
+       listed miss, since only XCGA sits beside the Cs1 ring's shields.
    * - R19
      - The OTA1 input pair has no end dummies.
      - minor
-     - Dummy gates at both ends. Not built yet.
-     - Not covered yet, listed as ``front_end_symmetry``.
+     - The input pair is two mirrored ABBA islands with a dummy gate at
+       each end, tied to the tail.
+     - LVS of ``signoff/front_end.toml`` (the dummies dropped as shorted),
+       the junction-area cases of ``tests/test_extracted_pairs.py`` and
+       bench ``ota1_offset``.
    * - R20
      - INT1 is kicked to 0.19 and 0.83 V per side for 10 to 20 ns after P2D
        rises, outside the ranges its gain and switch rows hold.

@@ -672,3 +672,21 @@ block, in the order they were met.
    (offset tone at fout/4 380 uV), against 60 dB. The 62 dB aimed at is
    not reached at ff_cold, where the systematic chopper offset of the
    drawn front end is still part of every channel offset.
+
+10. Symmetric front end
+=======================
+
+10.1 Mirrored chopper with unequal plate totals
+   The first symmetric layout (mirrored chopper islands, input pair end
+   dummies, equal bus stubs, shielded plate lines) raised the chopped OTA1
+   offset without mismatch at ff_cold from +145.2 to +894.9 uV. The Cs1
+   top plates TP and TN are reset to VSS in phase 1 and charged to the
+   summing node in phase 2 without chopping, so their difference acts at
+   about 480 uV per fF, and the new wiring left TP 1.8 fF above TN. On the
+   old layout a SUMP to TP imbalance had partly cancelled the chopper's own
+   error. With a met3 shield in every array gap and the P/N trunks paired
+   between shield trunks the offset read +96.5 uV, and with the met4 half
+   of the gap shields and the input pair as two mirrored islands +33.5 uV,
+   with TP and TN within 0.054 fF. With every P/N parasitic of an earlier
+   extraction averaged the offset read -0.12 uV, so what is left comes from
+   the parasitic capacitance and not from the devices.
