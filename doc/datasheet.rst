@@ -103,6 +103,14 @@ INT1 virtual ground         0.45             NMOS
 Integrator outputs          0.50 (VCM)       NMOS
 ==========================  ===============  =====================
 
+The input common mode may lie between 0.40 and 0.50 V. Over that range the
+bench ``input_cm`` (extracted front end) holds every input, chopper and
+charge-transfer switch under 1 kohm, the OTA1 gain above 60 dB and the OTA1
+tail in saturation at every corner. The slow cold corner sets both ends: at
+0.525 V the input switch reaches 1211 ohm at the top of a -4.5 dBFS swing,
+and at 0.375 V the tail leaves saturation, since OTA1's input common mode
+follows 0.90 V less the input common mode.
+
 4.3 OSR 5 resonator
 -------------------
 
@@ -460,8 +468,10 @@ The transistor run ``make overload`` applies a 100 kHz sine at -6 dBFS
 with a +3 dBFS burst of 20 outputs, at tt and OSR 5 on the schematic. Its
 output is held against the mean response of the bit-true ideal loop on the
 same samples, read on the mean over one Hadamard period. The results with
-the resonator (run on commit d1c9361, 1389 CPU seconds of ngspice) and
-without it (earlier run) are given in the following table.
+the resonator shorted in OSR 15 and discharged through the top-plate
+switch (run on commit 366b290, first drawn front end, 1924 CPU seconds of
+ngspice) and without the resonator (earlier run) are given in the following
+table.
 
 =================================================  ====================  ====================
 Figure                                             With resonator        Without
@@ -469,8 +479,8 @@ Figure                                             With resonator        Without
 Outputs after the burst until within 1 %FS         23 (20 required)      28 (20 required)
 Same, on single outputs                            21                    not printed
 Of these, span of the reconstruction filter        17                    17
-Outputs after the burst until INT2 is in range     34                    13
-INT2 peak during the burst                         1.18 V differential   1.073 V differential
+Outputs after the burst until INT2 is in range     32                    13
+INT2 peak during the burst                         1.127 V differential  1.073 V differential
 Decisions against INT2, of 1300                    0                     0
 =================================================  ====================  ====================
 
