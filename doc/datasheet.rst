@@ -306,30 +306,31 @@ apart from the DC gain that the OSR 5 word gain restores.
 ==============
 
 The figures below come from the CI run of ``make check`` on a clean clone of
-commit e6648b1 (signoff 1.6c). Converter figures are from whole-converter
-transients on transistors with the Hadamard generator co-simulated. The
-front end is simulated from the capacitance-only extraction of its layout,
-with its parallel fingers merged, and the other blocks from their SPICE schematics with junction areas and
-estimated wire loads.
+commit 1d9cfeb (signoff 1.6c), with the OSR 5 resonator and the symmetric
+drawn front end. Converter figures are from whole-converter transients on
+transistors with the Hadamard generator co-simulated. The front end is
+simulated from the capacitance-only extraction of its layout, with its
+parallel fingers merged, and the other blocks from their SPICE schematics
+with junction areas and estimated wire loads.
 
 =========================================  ==========  ==========  ==============  ==========================
 Parameter                                  Limit       Worst       Corner          Source
 =========================================  ==========  ==========  ==============  ==========================
-DC error, OSR 5, inputs 0 and +-FS/4       1 %FS       0.144 %FS   ss_hot          transistors, extracted FE
-Channel mean error, +FS/4                  1 %FS       0.081 %FS   ss_hot          transistors, extracted FE
-DC error, +FS/4, two mismatch samples      1 %FS       0.089 %FS   ss_hot          transistors, extracted FE
-Channel error, two mismatch samples        1 %FS       0.110 %FS   ss_hot          transistors, extracted FE
-Sine fundamental error, 100 kHz, -6 dBFS   1 %FS       0.462 %FS     tt              transistors, extracted FE
+DC error, OSR 5, inputs 0 and +-FS/4       1 %FS       0.178 %FS   tt              transistors, extracted FE
+Channel mean error, +FS/4                  1 %FS       0.102 %FS   ff_cold         transistors, extracted FE
+DC error, +FS/4, two mismatch samples      1 %FS       0.168 %FS   ss_hot          transistors, extracted FE
+Channel error, two mismatch samples        1 %FS       0.205 %FS   ss_hot          transistors, extracted FE
+Sine fundamental error, 100 kHz, -6 dBFS   1 %FS       0.192 %FS   tt              transistors, extracted FE
 Supply power, OSR 5, 1.8 V, 27 C           5 mW        2.57 mW     tt              transistors, extracted FE
-SNDR, OSR 15, 20 kHz, six samples          60 dB       60.82 dB    ff_cold         model
-SNDR, OSR 5, 100 kHz, six samples          38 dB       37.50 dB    ss_cold         model, missed
-SFDR, OSR 15, offsets cancelled            66 dB       79.38 dB    ss_hot          model
-SNDR, OSR 15, stretch                      66 dB       60.82 dB    ff_cold         model, missed
-SNDR, OSR 5, stretch                       44 dB       37.50 dB    ss_cold         model, missed
-Model DC against transistors               0.5 %FS     0.092 %FS   ss_hot          model and transistors
-Ideal SNDR, OSR 5 and OSR 15, worst phase              37.54 dB,   none            model, ideal blocks
-                                                       65.74 dB
-Ideal model against theory, worst phase    1 dB        2.31 dB     none            model, missed
+SNDR, OSR 15, 20 kHz, six samples          60 dB       62.66 dB    ff_cold         model
+SNDR, OSR 5, 100 kHz, six samples          38 dB       41.27 dB    ss_hot          model
+SFDR, OSR 15, offsets cancelled            66 dB       79.12 dB    ss_cold         model
+SNDR, OSR 15, stretch                      66 dB       62.66 dB    ff_cold         model, missed
+SNDR, OSR 5, stretch                       44 dB       41.27 dB    ss_hot          model, missed
+Model DC against transistors               0.5 %FS     0.302 %FS   ff_cold         model and transistors
+Ideal SNDR, OSR 5 and OSR 15, worst phase              42.32 dB,   none            model, ideal blocks
+                                                       67.80 dB
+Ideal model against theory, worst phase    1 dB        5.00 dB     none            model, missed
 =========================================  ==========  ==========  ==============  ==========================
 
 The sine figure is the vector error of the fitted fundamental against the
@@ -338,7 +339,8 @@ is 200 clocks, two periods of 100 kHz (20 outputs) after the fill, so the
 quantization noise of one record, a few tenths of a percent of full scale
 in its fitted fundamental, makes up most of the figure; the 300-clock
 record of the CI run on 4c4247c read 0.199 %FS. Against the linear response
-of the reconstruction the 200-clock record reads 0.45 %FS, because the
+of the reconstruction the 200-clock record read 0.45 %FS before the
+resonator (CI run on e6648b1), because the
 quantizer's effective gain moves the signal transfer away from two clocks of
 delay at 100 kHz. Each DC record averages 8 outputs (two Hadamard
 periods) after the fill of 17 outputs, and the channel error holds each
@@ -368,19 +370,20 @@ schematic).
 ======================================  =============  =============  =============  =============
 Figure                                  tt             ss_cold        ss_hot         ff_cold
 ======================================  =============  =============  =============  =============
-SNDR, OSR 15, 20 kHz (dB)               61.53-64.46    62.37-65.73    61.42-64.41    60.82-64.24
-SNDR, OSR 5, 100 kHz (dB)               38.05-38.64    37.50-38.66    38.27-38.54    38.23-38.77
-SFDR, OSR 15, offsets cancelled (dB)    >= 80.89       >= 80.27       >= 79.38       >= 80.81
-Offset tone at fout/4, OSR 15 (uV)      <= 278         <= 195         <= 285         <= 315
-Noise estimate, sampled (uV rms)        185            151            202            162
-INT1, INT2 peak (V differential)        0.371, 0.353   0.388, 0.383   0.388, 0.383   0.388, 0.369
+SNDR, OSR 15, 20 kHz (dB)               63.15-66.46    63.99-66.65    64.29-66.87    62.66-65.52
+SNDR, OSR 5, 100 kHz (dB)               41.56-42.26    41.39-42.21    41.27-41.72    41.28-41.88
+SFDR, OSR 15, offsets cancelled (dB)    >= 79.71       >= 79.12       >= 80.72       >= 80.55
+Offset tone at fout/4, OSR 15 (uV)      <= 212         <= 186         <= 174         <= 258
+Noise estimate, sampled (uV rms)        176            145            193            154
+INT1, INT2 peak (V differential)        0.359, 0.380   0.359, 0.382   0.359, 0.381   0.358, 0.376
 ======================================  =============  =============  =============  =============
 
-The OSR 15 margin is taken mostly by the uncancelled channel offsets,
-whose tone at a quarter of the output rate reaches 315 uV at ff_cold. The
-OSR 5 figure sits at the ideal reconstruction's own limit (37.54 dB at its
-worst phase), and one run of 24 falls below the row. A run without
-mismatch at tt (row sndr_osr15_typical) reads 62.74 dB at OSR 15.
+The channel offsets take most of what the OSR 15 row leaves below the ideal
+67.80 dB, and their tone at a quarter of the output rate reaches 258 uV at
+ff_cold (380 uV on the first drawn front end, Design failures, section 9.9).
+Each mode reads its channel offsets from its own run of the offset deck,
+with the resonator in that mode's state. A run without mismatch at tt (row
+sndr_osr15_typical) reads 67.40 dB at OSR 15.
 
 The spectra below come from ``make plots``: the model at ff_cold without
 mismatch, offsets not cancelled, first of the four tone phases, 4096
@@ -491,8 +494,8 @@ is still not met, and stands in the open items.
 10. Block figures by corner
 ===========================
 
-Every figure below is from the same CI run, with the front end extracted
-from its layout and the other blocks on their schematics, at the four
+Every figure below is from the CI run on 1d9cfeb, with the front end
+extracted from its symmetric layout and the other blocks on their schematics, at the four
 sign-off corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and cap
 high), ss_hot (1.71 V, 125 C, res and cap high) and ff_cold (1.89 V, -40 C,
 res and cap low).
@@ -500,24 +503,28 @@ res and cap low).
 =====================================  ========  =======  =======  =======  =======
 Figure                                 Limit     tt       ss_cold  ss_hot   ff_cold
 =====================================  ========  =======  =======  =======  =======
-INT1 settling (ns)                     <= 80     55.0     64.8     50.3     53.0
-Sampling network THD (dBc)             <= -72    -88.6    -83.1    -78.2    -94.0
-DC error, worst of three inputs (%FS)  <= 1      0.115    0.077    0.144    0.118
-Channel mean error, +FS/4 (%FS)        <= 1      0.062    0.062    0.081    0.052
-Phase margin INT1 (deg)                >= 60     75.8     77.1     76.7     72.6
+INT1 settling (ns)                     <= 80     65.7     73.7     74.0     60.8
+Sampling network THD (dBc)             <= -72    -85.3    -80.1    -76.7    -92.1
+DC error, worst of three inputs (%FS)  <= 1      0.178    0.139    0.035    0.097
+Channel mean error, +FS/4 (%FS)        <= 1      0.084    0.086    0.027    0.102
+Phase margin INT1 (deg)                >= 60     77.1     77.9     78.3     74.9
 Phase margin INT2 (deg)                >= 60     84.0     85.8     84.5     82.7
-Phase margin CM1 (deg)                 >= 45     77.5     76.8     77.3     75.5
+Phase margin CM1 (deg)                 >= 45     81.3     82.6     81.9     80.6
 Phase margin CM2 (deg)                 >= 45     77.7     79.5     78.9     75.5
-Start-up (us)                          <= 20     1.41     2.82     1.62     1.01
+Start-up (us)                          <= 20     1.42     2.82     1.63     1.02
 Start-up wrong decisions               0         0        0        0        0
 Switch on-resistance (ohm)             <= 1000   489      827      819      473
 OTA1 gain, 0.30 to 0.70 V (dB)         >= 60     82.2     80.4     75.6     84.8
-OTA2 gain, 0.30 to 0.70 V (dB)         >= 60     87.0     89.2     82.1     89.8
-Nonoverlap gap (ns)                    >= 2      3.72     4.35     5.17     2.67
+OTA2 gain, 0.30 to 0.70 V (dB)         >= 60     87.0     89.2     82.1     89.7
+Input CM 0.40-0.50 V, switch (ohm)     <= 1000   405      745      697      219
+Input CM 0.40-0.50 V, OTA1 gain (dB)   >= 60     82.1     79.9     75.6     84.7
+Input CM 0.40-0.50 V, tail (mV)        >= 0      238.9    13.7     292.6    237.4
+Nonoverlap gap (ns)                    >= 2      3.69     4.30     5.14     2.65
 Comparator decision, 10 uV (ns)        <= 10     0.90     2.05     1.14     0.68
-VCM error (mV)                         <= 30     2.8      13.9     11.7     14.3
+VCM error (mV)                         <= 30     2.8      13.8     11.8     14.3
 Bias output error (%)                  <= 1      0.053    0.165    0.044    0.054
 Hadamard rows, wrong elements          0         0        0        0        0
+Resonator enable, wrong                0         0        0        0        0
 =====================================  ========  =======  =======  =======  =======
 
 11. Layout
@@ -593,7 +600,7 @@ The rows and parts below are not met or not built yet. Each stands in
 Item                           State
 =============================  ================================================================
 Ideal model against theory     5.00 dB (worst of four phases) against 1 dB, three recorded attempts
-Chopped OTA1 residual offset   -148 to +319 uV (six samples, extracted) against +-90 uV
+Chopped OTA1 residual offset   -218.6 to +359.4 uV (six samples, extracted) against +-90 uV
 Routed logic (DRC and slack)   met by hand (0 violations, 49.73 and 0.176 ns), flow outside CI
 Overload recovery              23 outputs against 20, 17 of them the reconstruction filter's span
 CI time                        over the 45 minutes aimed at on 8 cores

@@ -86,9 +86,9 @@ covers it. A row whose test is not built yet says so.
        rails, and the converter must recover within 20 output samples.
      - A model test with a +3 dBFS burst, on the loop with block figures
        of the tt corner typed into the test, and the transistor run ``make overload`` (tt, OSR 5,
-       outside CI). The transistor run comes back within 1% FS 28 outputs
-       after the burst, of which 17 are the reconstruction filter's span,
-       so the case stays open.
+       outside CI). With the resonator the transistor run comes back within
+       1% FS 23 outputs after the burst (28 before it), of which 17 are the
+       reconstruction filter's span, so the case stays open.
    * - R8
      - Offset words in CIC units mis-scale by 27 times after an OSR change.
      - minor
@@ -216,10 +216,10 @@ covers it. A row whose test is not built yet says so.
      - Each chopper is an island and its mirror with P and N swapped, so
        every net owns one end strip and CHOP and CHOPB couple alike to both
        sides. The offset without mismatch at ff_cold fell from +145.2 to
-       +33.5 uV on the extraction, against a few uV aimed at, and stays
+       +33.4 uV on the extraction, against a few uV aimed at, and stays
        listed as ``front_end_symmetry``.
      - Bench ``ota1_offset`` at ff_cold without mismatch, run by hand, and
-       its six-sample row, still missed (-148 to +319 uV, listed). The
+       its six-sample row, still missed (-218.6 to +359.4 uV in CI, listed). The
        clock coupling and junction-area cases of
        ``tests/test_extracted_pairs.py``.
    * - R18
@@ -244,7 +244,10 @@ covers it. A row whose test is not built yet says so.
      - INT1 is kicked to 0.19 and 0.83 V per side for 10 to 20 ns after P2D
        rises, outside the ranges its gain and switch rows hold.
      - minor
-     - Reduce the kick or hold the figures over its range. Not done yet.
+     - Not reduced. The settling bench now prints the kick, -0.05 to
+       1.13 V per side at tt from the +0.40 V swing limit with a full-scale
+       step, where the OTA1 gain holds 60 dB only from 0.19 to 0.81 V and
+       the output chopper stays under 1 kohm only to 0.77 V at ss_cold.
      - Only the settling row includes the kick. Listed as
        ``bench_repairs``.
    * - R21
@@ -252,18 +255,29 @@ covers it. A row whose test is not built yet says so.
        and the INT1 stability loop is cut without the input pair's gate
        load, with CM1 on the schematic OTA1.
      - minor
-     - Final value from a phase held to 900 ns, a loop break that keeps the
-       gate load, CM1 on the extraction. Not done yet.
-     - Listed as ``bench_repairs``.
+     - The settling bench holds phase 2 to 900 ns and reads its final
+       value at 897 ns. The INT1 loop is broken before the input chopper,
+       through a chopper-sized NMOS into the real gates, with a second
+       extracted copy loading the break, and CM1 runs on the extracted
+       front end.
+     - Rows ``settling``, ``pm_int1`` and ``pm_cm1`` at every corner. A
+       double-injection run at the same cut (tt, by hand) read 77.15 deg
+       against the bench's 76.89 deg.
    * - R22
      - The input range is tested at -6 dBFS only, no input common-mode range
        is stated, the OTA1 tail has little headroom at ss_cold, and some
        comments disagree with their devices.
      - minor
-     - The Hadamard gate load comment in the channel now says about 100 fF.
-       The switch sweep, the common-mode bench, the tail and the front end
-       comments are not done yet.
-     - Listed as ``bench_repairs``.
+     - The switch sweep covers 0.15 to 0.75 V per side. Bench
+       ``input_cm`` holds the switches, the OTA1 gain and the tail over an
+       input common mode of 0.40 to 0.50 V, which the datasheet states. The
+       comments of the tail, XM7, the input chopper, the Hadamard gates and
+       their drivers give measured figures, and the clock bench loads each
+       phase with its measured gates. The tail gets no added headroom (13.7
+       mV above saturation at ss_cold).
+     - Rows ``switch_ron``, ``input_cm_switch_ron``, ``input_cm_gain1``,
+       ``input_cm_tail1`` and ``clock_gap``. The tail headroom is listed as
+       ``bench_repairs``.
    * - R23
      - CI runs past its aim, and the flow is outside it.
      - serious

@@ -20,88 +20,91 @@ metering and 1 MS/s at OSR 5 for the control loop, from 1.71 V to 1.89 V and
 ## Results
 
 The figures below come from `make check` in CI on a clean clone of commit
-e6648b1 (signoff 1.6c, four corners). The front end is the drawn layout,
-simulated from its capacitance-only extraction, with the parallel fingers of
-each device merged into one, in every bench that uses it, the
-whole-converter runs included. The other blocks are SPICE schematics with
-junction areas and estimated wire loads. The converter rows ran the whole
-converter on transistors with the Hadamard generator co-simulated in Icarus
-through d_cosim. The model rows come from the model bench, which simulates
-its blocks at each corner and mismatch sample and feeds the bit-true loop.
+1d9cfeb (signoff 1.6c, four corners), with the OSR 5 resonator and the
+symmetric drawn front end. The front end is the drawn layout, simulated
+from its capacitance-only extraction, with the parallel fingers of each
+device merged into one, in every bench that uses it, the whole-converter
+runs included. The other blocks are SPICE schematics with junction areas
+and estimated wire loads. The converter rows ran the whole converter on
+transistors with the Hadamard generator co-simulated in Icarus through
+d_cosim. The model rows come from the model bench, which simulates its
+blocks at each corner and mismatch sample and feeds the bit-true loop.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DC error, OSR 5, 0 and +-FS/4 | <= 1 %FS | 0.144 %FS | ss_hot, +FS/4 | transistors, extracted front end |
-| Worst channel's own mean error, +FS/4 | <= 1 %FS | 0.081 %FS | ss_hot | transistors, extracted front end |
-| Sine fundamental, OSR 5, 100 kHz, -6 dBFS, 200 clocks | <= 1 %FS | 0.462 %FS | tt | transistors, extracted front end |
+| DC error, OSR 5, 0 and +-FS/4 | <= 1 %FS | 0.178 %FS | tt, +FS/4 | transistors, extracted front end |
+| Worst channel's own mean error, +FS/4 | <= 1 %FS | 0.102 %FS | ff_cold | transistors, extracted front end |
+| Sine fundamental, OSR 5, 100 kHz, -6 dBFS, 200 clocks | <= 1 %FS | 0.192 %FS | tt | transistors, extracted front end |
 | Supply power, OSR 5 | <= 5 mW | 2.57 mW | tt | transistors, extracted front end |
-| DC and channel error, +FS/4, two mismatch samples | <= 1 %FS | 0.089, 0.110 %FS | ss_hot | transistors, extracted front end |
-| INT1 settling, 0.1% of a full DAC step | <= 80 ns | 64.8 ns | ss_cold | extracted |
-| Sampling network THD, 20 kHz | <= -72 dBc | -78.2 dBc | ss_hot | extracted |
-| Sampling network THD, three mismatch samples | <= -72 dBc | -83.0 dBc | ss_cold | extracted |
-| Phase margin INT1, INT2 | >= 60 deg | 72.6, 82.7 deg | ff_cold | extracted front end, schematic back end |
-| Phase margin CM1, CM2 | >= 45 deg | 75.5, 75.5 deg | ff_cold | extracted front end, schematic back end |
+| DC and channel error, +FS/4, two mismatch samples | <= 1 %FS | 0.168, 0.205 %FS | ss_hot | transistors, extracted front end |
+| INT1 settling, 0.1% of a full DAC step, final value at 897 ns | <= 80 ns | 74.0 ns | ss_hot | extracted |
+| Sampling network THD, 20 kHz | <= -72 dBc | -76.7 dBc | ss_hot | extracted |
+| Sampling network THD, three mismatch samples | <= -72 dBc | -76.3 dBc | ss_cold | extracted |
+| Phase margin INT1, INT2 | >= 60 deg | 74.9, 82.7 deg | ff_cold | extracted front end, schematic back end |
+| Phase margin CM1, CM2 | >= 45 deg | 80.6, 75.5 deg | ff_cold | extracted front end, schematic back end |
 | Start-up after the supply ramp | <= 20 us | 2.82 us | ss_cold | extracted front end |
-| Signal switch on-resistance | <= 1000 ohm | 827 ohm | ss_cold | schematic |
+| Signal switch on-resistance, 0.15 to 0.75 V | <= 1000 ohm | 827 ohm | ss_cold | extracted front end, schematic back end |
 | OTA1, OTA2 gain over 0.30 to 0.70 V | >= 60 dB | 75.6, 82.1 dB | ss_hot | extracted front end, schematic |
-| Nonoverlap gap | >= 2 ns | 2.67 ns | ff_cold | schematic |
+| Input common mode 0.40 to 0.50 V: switches, OTA1 gain, tail margin | <= 1000 ohm, >= 60 dB, >= 0 mV | 745 ohm, 75.6 dB, 13.7 mV | ss_cold, ss_hot, ss_cold | extracted |
+| Nonoverlap gap | >= 2 ns | 2.65 ns | ff_cold | schematic |
 | Comparator decision, 10 uV | <= 10 ns | 2.05 ns | ss_cold | schematic |
-| Comparator offset, mean +-3 sigma of six samples | <= 50 mV | -19.4 to +39.4 mV | ss_hot | schematic |
-| Chopped OTA1 residual offset, six samples | <= 90 uV | -68 to +402 uV (missed) | ff_cold | extracted |
+| Comparator offset, mean +-3 sigma of six samples | <= 50 mV | -29.3 to +32.0 mV | ss_hot | schematic |
+| Chopped OTA1 residual offset, six samples | <= 90 uV | -218.6 to +359.4 uV (missed) | ff_cold | extracted |
 | VCM against 0.50 V | <= 30 mV | 14.3 mV | ff_cold | schematic |
 | Bias outputs against 10 uA | <= 1 % | 0.165 % | ss_cold | schematic |
 | Co-simulated Hadamard rows, wrong elements | 0 | 0 | every corner | co-simulation, extracted front end |
-| SNDR OSR 15, 20 kHz, six mismatch samples | >= 60 dB | 60.82 dB | ff_cold | model |
-| SNDR OSR 5, 100 kHz, six mismatch samples | >= 38 dB | 37.50 dB (missed) | ss_cold | model |
-| SFDR OSR 15, offsets cancelled | >= 66 dB | 79.38 dB | ss_hot | model |
-| SNDR OSR 15 at tt without mismatch | >= 60 dB | 62.74 dB | tt | model |
-| Model DC against transistors, 0 and +-FS/4 | <= 0.5 %FS | 0.092 %FS | ss_hot, +FS/4 | model and transistors, extracted front end |
-| Ideal model against theory, 1, 2, 4 channels, worst of four phases | <= 1 dB | 2.31 dB (missed) | - | model |
-| Reconstruction RTL against the model, failed checks | 0 | 0 of 482 outputs | - | cocotb, Icarus |
+| Resonator enable at the channel gates, wrong | 0 | 0 | every corner | co-simulation, extracted front end |
+| SNDR OSR 15, 20 kHz, six mismatch samples | >= 60 dB | 62.66 dB | ff_cold | model |
+| SNDR OSR 5, 100 kHz, six mismatch samples | >= 38 dB | 41.27 dB | ss_hot | model |
+| SFDR OSR 15, offsets cancelled | >= 66 dB | 79.12 dB | ss_cold | model |
+| SNDR OSR 15 at tt without mismatch | >= 60 dB | 67.40 dB | tt | model |
+| Model DC against transistors, 0 and +-FS/4 | <= 0.5 %FS | 0.302 %FS | ff_cold, +FS/4 | model and transistors, extracted front end |
+| Ideal model against theory, 1, 2, 4 channels, worst of four phases | <= 1 dB | 5.00 dB (missed) | - | model |
+| Reconstruction RTL against the model, failed checks | 0 | 0 | - | cocotb, Icarus |
 | Outputs unknown after reset | 0 | 0 | - | Icarus |
 | Routed logic: violations, setup and hold slack, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 49.73 ns, 0.176 ns | slow, fast | OpenROAD flow by hand on a copy of a0c47ce's tree at 30% use, 4 threads, outside CI |
 
-The ideal reconstruction reaches 37.54 dB at OSR 5 and 100 kHz and 65.74 dB
-at OSR 15 and 20 kHz at the worst of four tone phases (38.93 and 65.91 dB
-mean, `python3 -m model.ideal`, model, ideal blocks). The stretch rows
-(66 and 44 dB) read 60.82 and 37.50 dB. The pending list in
-`signoff/pending` says what is still open.
+The ideal reconstruction reaches 42.32 dB at OSR 5 and 100 kHz with the
+resonator and 67.80 dB at OSR 15 and 20 kHz at the worst of four tone
+phases (43.60 and 68.07 dB mean, `python3 -m model.ideal`, model, ideal
+blocks). The stretch rows (66 and 44 dB) read 62.66 and 41.27 dB. The
+pending list in `signoff/pending` says what is still open.
 
-### With the OSR 5 resonator
+### Before and after the symmetric front end
 
-The CI run on a clean clone of commit d1c9361 (signoff 1.6c, four corners,
-about 62 minutes on 8 cores) added the OSR 5 resonator and the 22-tap OSR 15
-equalizer. It ended SIGNOFF FAIL on one row, sndr_osr15, which has since
-been added to `signoff/pending`; every other failed item was already there,
-and the three planted faults were caught. The table sets its figures beside
-those of the run on e6648b1 above (front end extracted, other blocks
-schematic, model rows from the model bench).
+The table sets the figures of this run beside those of the CI run on a
+clean clone of commit d1c9361, the first with the resonator, where the OSR
+15 row missed. Between the two, each idle Cg is shorted in OSR 15, the
+offset deck runs once in each mode's resonator state, the front end was
+redrawn with mirrored chopper islands, input pair end dummies and shielded
+plate feeds (4667 fF of wiring against 3873 fF), and the settling, switch
+and stability benches were repaired as design review R20 to R22 asks.
 
-| Row | Limit | Before (e6648b1) | With resonator (d1c9361) | Where, after |
+| Row | Limit | d1c9361 | 1d9cfeb | Where, after |
 |---|---|---|---|---|
-| DC error, OSR 5, 0 and +-FS/4 | <= 1 %FS | 0.144 %FS | 0.282 %FS | ss_hot, -FS/4 |
-| Worst channel's own mean error, +FS/4 | <= 1 %FS | 0.081 %FS | 0.102 %FS | ff_cold |
-| DC and channel error, two mismatch samples | <= 1 %FS | 0.089, 0.110 %FS | 0.338, 0.221 %FS | ss_hot |
-| Sine fundamental, OSR 5, 100 kHz | <= 1 %FS | 0.462 %FS | 0.140 %FS | tt |
+| DC error, OSR 5, 0 and +-FS/4 | <= 1 %FS | 0.282 %FS | 0.178 %FS | tt, +FS/4 |
+| Worst channel's own mean error, +FS/4 | <= 1 %FS | 0.102 %FS | 0.102 %FS | ff_cold |
+| DC and channel error, two mismatch samples | <= 1 %FS | 0.338, 0.221 %FS | 0.168, 0.205 %FS | ss_hot |
+| Sine fundamental, OSR 5, 100 kHz | <= 1 %FS | 0.140 %FS | 0.192 %FS | tt |
 | Supply power, OSR 5 | <= 5 mW | 2.57 mW | 2.57 mW | tt |
-| Model DC against transistors | <= 0.5 %FS | 0.092 %FS | 0.218 %FS | ff_cold, +FS/4 |
-| INT1 settling | <= 80 ns | 64.8 ns | 66.7 ns | ss_cold |
-| Sampling network THD, 20 kHz | <= -72 dBc | -78.2 dBc | -73.25 dBc | ss_hot |
-| THD, three mismatch samples | <= -72 dBc | -83.0 dBc | -73.08 dBc | ss_cold |
-| Phase margin INT1, INT2 | >= 60 deg | 72.6, 82.7 deg | 73.7, 82.7 deg | ff_cold |
+| Model DC against transistors | <= 0.5 %FS | 0.218 %FS | 0.302 %FS | ff_cold, +FS/4 |
+| INT1 settling | <= 80 ns | 66.7 ns | 74.0 ns | ss_hot |
+| Sampling network THD, 20 kHz | <= -72 dBc | -73.25 dBc | -76.7 dBc | ss_hot |
+| THD, three mismatch samples | <= -72 dBc | -73.08 dBc | -76.3 dBc | ss_cold |
+| Phase margin INT1, INT2 | >= 60 deg | 73.7, 82.7 deg | 74.9, 82.7 deg | ff_cold |
 | Start-up | <= 20 us | 2.82 us | 2.82 us | ss_cold |
-| Resonator enable at the channel gates, wrong | 0 | - | 0 | every corner |
-| SNDR OSR 5, 100 kHz, 24 runs | >= 38 dB | 37.50 dB (missed) | 41.04 dB | ss_hot |
-| SNDR OSR 15, 20 kHz, 24 runs | >= 60 dB | 60.82 dB | 59.31 dB (missed) | ff_cold |
-| SFDR OSR 15, offsets cancelled | >= 66 dB | 79.38 dB | 79.75 dB | ss_cold |
-| Ideal SNDR OSR 5, OSR 15, worst phase | - | 37.54, 65.74 dB | 42.32, 67.80 dB | model, ideal blocks |
-| Ideal model against theory | <= 1 dB | 2.31 dB (missed) | 5.00 dB (missed) | model |
+| Chopped OTA1 offset, six samples | <= 90 uV | -68 to +402 uV (missed) | -218.6 to +359.4 uV (missed) | ff_cold |
+| SNDR OSR 5, 100 kHz, 24 runs | >= 38 dB | 41.04 dB | 41.27 dB | ss_hot |
+| SNDR OSR 15, 20 kHz, 24 runs | >= 60 dB | 59.31 dB (missed) | 62.66 dB | ff_cold |
+| SFDR OSR 15, offsets cancelled | >= 66 dB | 79.75 dB | 79.12 dB | ss_cold |
+| Ideal model against theory | <= 1 dB | 5.00 dB (missed) | 5.00 dB (missed) | model |
 
-The THD margin fell with the resonator capacitor on the Cs1 top plates,
-and the OSR 15 row missed because the offset bench's channel offsets grew
-(Design failures, section 9.8). The symmetric drawn front end and the bench
-repairs of the review (R17 to R22) are not built yet and stand in the
-pending list.
+The settling figure rose with the shield wiring and with the final value
+now read at 897 ns, and the phase margins of INT1 and CM1 now come from
+loops that keep the input pair's gates and the chopper, with CM1 on the
+extraction. The OTA1 offset without mismatch at ff_cold fell from +145.2
+to +33.4 uV (bench ota1_offset, run by hand), but its spread under
+mismatch did not, since the chopper switches' own mismatch sets it.
 
 ## Set-up and use
 
@@ -166,19 +169,24 @@ The table below lists the folders.
 The converter bench runs at trtol 7 with breakpoints only around each strobe
 and through the supply ramp, with device bypass on, at 303 to 348 timepoints
 a clock (545 at trtol 2 before). Every bench simulates the front end's
-extraction with the parallel fingers of each device merged into one (74
-transistors against 152, Design failures, section 6.7). A whole-converter
+extraction with the parallel fingers of each device merged into one (75
+transistors against 156, Design failures, section 6.7). A whole-converter
 clock costs about 3.5 times more with eight runs sharing the machine than
 alone (section 4.16), and the charge-tolerance and parasitic levers gave the
 converter nothing (sections 4.17, 4.20 and 4.21). The Hadamard bench loosens
 its charge tolerance below 1.85 V, which took its tt run from 22,517 to
 12,120 timepoints (section 4.22).
 
-In the CI run on a clean clone of commit d1c9361, with the resonator, CI
-took 62 minutes on 8 cores here (spec check 46.1 minutes, fault reruns
-16.8 minutes, the three planted faults caught), still over the 45 aimed
-at and listed as ci_time. The whole-converter DC points at tt took 625 to
-644 CPU seconds of ngspice each, against about 1231 before.
+In the CI run on a clean clone of commit 1d9cfeb, with the symmetric front
+end, CI took 100.3 minutes on 8 cores here (spec check 77.4 minutes, fault
+reruns 22.5 minutes, the three planted faults caught), against 62 minutes on
+d1c9361, over the 45 aimed at and listed as ci_time. The whole-converter DC
+points took 1270 to 2229 CPU seconds of ngspice each (1163 to 1814 on
+d1c9361), the ff_cold ones the longest, and the 19 whole-converter and
+Hadamard runs fill the 8 cores in three waves, so the last DC points with
+mismatch started about 48 minutes into the spec check. pytest passed 250 cases
+with one listed miss (GCA/GCB of the extraction's P/N pairs), and
+`signoff/front_end.toml` ended in SIGNOFF PASS.
 
 The earlier CI run on a clean clone of commit e6648b1 lasted 91.9 minutes
 on 8 cores here (80.6 and 81.6 minutes on aea00c2 and b731c52 before the model
@@ -198,11 +206,14 @@ its run folder, one ngspice thread each.
 
 | Bench | Runs in CI | Seconds per run |
 |---|---|---|
-| converter, DC point (140 clocks), with its model part | 12 | 1163 to 1814, and 44 to 73 |
-| converter, seeded DC point (140 clocks, ss_hot) | 2 | 1131 to 1167 |
-| converter, sine (200 clocks) | 1 | 1584 |
-| hadamard, whole converter (85 clocks) | 4, and 4 under the fault | 384 to 417, 1099 at ff_cold |
-| model, one corner and sample | 25, and 1 under the fault | 64 to 111 |
+| converter, DC point (140 clocks), with its model part (1d9cfeb) | 12 | 1270 to 2229, and 37 to 76 |
+| converter, seeded DC point (140 clocks, ss_hot, 1d9cfeb) | 2 | 1264, 1267 |
+| converter, sine (200 clocks, 1d9cfeb) | 1 | 1958 |
+| hadamard, whole converter (85 clocks, 1d9cfeb) | 4, and 4 under the fault | 458 to 482, 1253 at ff_cold |
+| model, one corner and sample, with an offset run for each mode (1d9cfeb) | 25, and 1 under the fault | 104 to 169 |
+| settling (phase 2 held to 900 ns), by hand | 4 | 14 to 22 |
+| stability (INT1 and CM1 on the extraction), by hand | 4 | 5 to 22 |
+| input_cm (switches, OTA1 gain and tail over the input common mode), by hand | 4 | 13 to 21 |
 | startup, one channel (24 us) | 4 | 419 to 615 |
 | sampling (260 clocks of one front end) | 7 | 254 to 314 |
 | ota1_offset | 6 | 74 to 107 |
