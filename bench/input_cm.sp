@@ -76,9 +76,9 @@ XMcm_pb     cm_fold   cm_ga   cm_tail  cm_tail  sky130_fd_pr__pfet_01v8  w=100 l
 * Sweep and figures
 * ---------------------------------------------------------------------------
 * The OTA1 input common mode follows 0.90 V - icm by charge balance on Cs1.
-* Charge injection and the resonator move it by a few tens of millivolts, so
-* each input common mode is held over +-25 mV around that level. The stated
-* range is 0.40 to 0.50 V, and the figures are its worst values.
+* Each input common mode is held over +-25 mV around that level, an
+* allowance for charge injection and the resonator that no bench measures.
+* The stated range is 0.40 to 0.50 V, and the figures are its worst values.
 .control
 set num_threads=1
 

@@ -565,7 +565,8 @@ Extracted devices                 156 transistors (one a finger, four dummy
 
 The P/N pairs of the extraction are held by ``tests/test_extracted_pairs.py``.
 The table gives the total capacitance of the chopped nets and the Cs1 top
-plates, from Magic's extraction of the layout (before the finger merge).
+plates, from Magic's extraction of the layout of commit a7ac517 (``make
+layout``, before the finger merge).
 
 ================  ===================  ===============
 Pair              Total P, N (fF)      Tolerance

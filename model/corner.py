@@ -91,7 +91,6 @@ def main():
         print(f"offset_tone_dc_{name}_uv = {1e6 * dc:.2f}")
         print(f"offset_tone_quarter_{name}_uv = {1e6 * quarter:.2f}")
         print(f"offset_tone_half_{name}_uv = {1e6 * half:.2f}")
-    for osr_sel, name in ((1, "osr15"), (0, "osr5")):
         for channel, (offset, dac) in enumerate(zip(channels[osr_sel].offsets_v, channels[osr_sel].dac)):
             print(f"channel{channel}_offset_{name}_uv = {1e6 * offset:.2f}")
             print(f"channel{channel}_dac_ratio_{name} = {dac:.6f}")

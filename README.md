@@ -103,7 +103,7 @@ The settling figure rose with the shield wiring and with the final value
 now read at 897 ns, and the phase margins of INT1 and CM1 now come from
 loops that keep the input pair's gates and the chopper, with CM1 on the
 extraction. The OTA1 offset without mismatch at ff_cold fell from +145.2
-to +33.4 uV (bench ota1_offset, run by hand), but its spread under
+to +33.4 uV (bench ota1_offset, run by hand on e5e21ae and b62d0b1), but its spread under
 mismatch did not, since the chopper switches' own mismatch sets it.
 
 ## Set-up and use
