@@ -690,3 +690,17 @@ block, in the order they were met.
    with TP and TN within 0.054 fF. With every P/N parasitic of an earlier
    extraction averaged the offset read -0.12 uV, so what is left comes from
    the parasitic capacitance and not from the devices.
+
+10.2 Stability bench summing nodes pulled by leakage
+   The first cut of the INT1 loop on the extraction held the summing nodes
+   with 1 Gohm resistors. At ss_hot about 0.4 nA of leakage pulled them to
+   0.06 V, far from the 0.45 V operating point. 1 GH chokes now hold every
+   DC path of that bench, which closes nothing at the AC frequencies.
+
+10.3 Clock bench loads
+   The clock bench loaded every true phase with 450 fF and every complement
+   with 250 fF. Gate charge on the extracted front end and the back-end
+   schematic gives 330 to 400 fF on P1, P1D and P2, 138 fF on P2D, 218 fF on
+   P1DB and almost none on the other complements, so each phase now takes
+   its own load (four channels and 50 fF of wire). The nonoverlap gap moved
+   from 2.67 to 2.65 ns at ff_cold.
